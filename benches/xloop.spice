@@ -1,0 +1,82 @@
+X-loop stability of both conveyors, opened in place at codes 1 and 15
+.option num_threads=1
+.include $ROOT/cells/dpfic.spice
+.param code=1
+
+* The loop is opened between each conveyor's x and its sense xs, with Middlebrook's
+* voltage and current injection. The four fixtures are identical but for which probe is
+* driven, so both injections of both loops come out of one AC run.
+.subckt fixture vdd vcm code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
+Vin src 0 1.0
+Rs src in 100
+Cl out 0 2p
+
+* ibias from the tile's PMOS mirror
+XMR ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMM ibm ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Iref ref 0 10u
+Rib ibm ibias 1
+
+* filter, as nippy_tune, with the X sense lines brought out
+Vpd pd 0 0
+XBIAS ibias pd vcm out c2 vbtail gp vbcn vbcp vbz pdb vdd 0 bias
+XL in out c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbcn vbcp vbz pdb vdd 0 dpfic
+XR0 out vcm code0 code1 code2 code3 vdd 0 r0_bank
+XC0A out 0 sky130_fd_pr__cap_mim_m3_1 w=99.1 l=99.1
+XC0B out 0 sky130_fd_pr__cap_mim_m3_1 w=99.1 l=99.1
+
+* probes
+Vi1 x1s x1 dc 0 ac {vac1}
+Ii1 0 x1 dc 0 ac {iac1}
+Vi2 x2s x2 dc 0 ac {vac2}
+Ii2 0 x2 dc 0 ac {iac2}
+.ends fixture
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 1.0
+Vc0 cs0 0 {vdd*(code-2*floor(code/2))}
+Vc1 cs1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 cs2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 cs3 0 {vdd*floor(code/8)}
+Rc0 cs0 code0 1k
+Rc1 cs1 code1 1k
+Rc2 cs2 code2 1k
+Rc3 cs3 code3 1k
+
+XV1 vdd vcm code0 code1 code2 code3 fixture vac1=1
+XI1 vdd vcm code0 code1 code2 code3 fixture iac1=1
+XV2 vdd vcm code0 code1 code2 code3 fixture vac2=1
+XI2 vdd vcm code0 code1 code2 code3 fixture iac2=1
+
+.control
+save v(xv1.x1) v(xv1.x1s) i(v.xi1.vi1) v(xv2.x2) v(xv2.x2s) i(v.xi2.vi2)
+foreach k 1 15
+  alterparam code = $k
+  reset
+  ac dec 20 100k 1g
+
+  * loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
+  let tv1 = -v(xv1.x1)/v(xv1.x1s)
+  let ti1 = (1 + i(v.xi1.vi1))/i(v.xi1.vi1)
+  let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+  let tv2 = -v(xv2.x2)/v(xv2.x2s)
+  let ti2 = (1 + i(v.xi2.vi2))/i(v.xi2.vi2)
+  let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+  let t1db = db(t1)
+  let t2db = db(t2)
+  let t1ph = 180/pi*cph(t1)
+  let t2ph = 180/pi*cph(t2)
+  meas ac fu1 when t1db=0 fall=1
+  meas ac ph1 find t1ph at=fu1
+  meas ac fu2 when t2db=0 fall=1
+  meas ac ph2 find t2ph at=fu2
+  let pm1 = 180 + ph1 - 360*floor((ph1 + 180)/360)
+  let pm2 = 180 + ph2 - 360*floor((ph2 + 180)/360)
+  echo loop code $k conveyor1 fu $&fu1 pm $&pm1 conveyor2 fu $&fu2 pm $&pm2
+
+  * worse of the two loops; each code prints its own line and the row takes every one
+  let pm_deg = (pm1 + pm2 - abs(pm1 - pm2))/2
+  print pm_deg
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+* digitally programmable floating impedance converter: L = R1 R3 C2 / N^2 between n1 and n2
+* each conveyor's x and its sense xs are ports so a testbench can open the X loop in place
+.include dvcc.spice
+.subckt dpfic n1 n2 c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbcn vbcp vbz pdb vdd vss
+
+* conveyor 1 turns the inductor voltage into a current into C2
+* its Z- bank is unused, so its code pins are held low and zn sits on vcm
+XC1 n1 n2 x1 x1s gn1 c2 vcm vcm code0 code1 code2 code3 vss vss vss vss vbtail gp vbcn vbcp vbz pdb vdd vss dvcc
+* R1 = R = 37.4 kOhm
+XR1 x1 vcm vss sky130_fd_pr__res_high_po w=1 l=113.9
+
+* compensation on conveyor 1's gate line only, never on x
+* R1 = 2 R3 gives this loop twice the gain of conveyor 2's; 0.45 pF takes its phase
+* margin from 55 to 62 degrees at slow and cold
+XCC1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* integrator, C2 = 2 C0 = 87 pF
+* rc, 144 ohm, leads by the conveyors' net lag plus the 2.5% that the source adds at code 15,
+* centring the code ratio between slow and cold (-3.2%) and fast and hot (+3.8%)
+XRC c2 c2b vss sky130_fd_pr__res_high_po w=4 l=0.5
+XC2A c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
+XC2B c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
+XC2C c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
+XC2D c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
+
+* conveyor 2 turns the C2 voltage back into the inductor current
+* Z- draws it from n1 and Z+ delivers it to n2; swapped, the element is a negative inductor
+XC2 c2 vcm x2 x2s gn2 n2 n1 vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbcn vbcp vbz pdb vdd vss dvcc
+* R3 = R/2 = 18.7 kOhm halves the swing at c2
+XR3 x2 vcm vss sky130_fd_pr__res_high_po w=1 l=56.4
+
+* wire estimates
+Cwx1 x1 vss 10f
+Cwx2 x2 vss 10f
+Cwc2 c2 vss 50f
+Cwn1 n1 vss 50f
+Cwn2 n2 vss 50f
+.ends dpfic
