@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest signoff pending clean
+.PHONY: setup sim test pytest signoff pending outside-ci crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -25,6 +25,28 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# runs kept outside CI, recorded in doc/outside_ci.rst
+# signoff sim exits 1 where a row is missed, so each run's status is printed, not stopped on
+CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rclow ff_hot_rchigh ss_hot_rchigh ff_cold_rclow
+RECORD = out=build/$(1)/$(2)_$(3); mkdir -p $$out; \
+	$(SIGNOFF) sim runs/$(1).toml $(2) --corner $(3) --out $$out $(4) > $$out.log; status=$$?; \
+	head -1 $$out.log; grep 'missed\|not measured' $$out.log; echo "  exit $$status"
+
+outside-ci:
+	@for corner in $(CORNERS); do \
+	  $(call RECORD,outside_ci,wake,$$corner,--at wake_code=15); \
+	  $(call RECORD,outside_ci,dda_transfer,$$corner); \
+	  $(call RECORD,outside_ci,code0,$$corner); \
+	done
+
+crossings:
+	@for bench in ac xloop wake tran dda_transfer; do \
+	  for corner in $(CROSSINGS); do \
+	    $(call RECORD,crossings,$$bench,$$corner); \
+	  done; \
+	done
 
 clean:
 	rm -rf build

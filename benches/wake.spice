@@ -46,7 +46,12 @@ let settled = v(out)[length(v(out)) - 1]
 let error = abs(v(out) - settled)
 meas tran error_max max error from=60u to=320u
 let settle_mv = error_max*1e3
-print settle_mv
+
+* for the datasheet: settled output, and the time from pd falling to within 2 mV for good
+meas tran last_exit when error=2m fall=last
+let out_settled_v = settled
+let settle_time_us = (last_exit - 20u)*1e6
+print settle_mv out_settled_v settle_time_us
 .endc
 
 .end

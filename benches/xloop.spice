@@ -57,10 +57,10 @@ foreach k 1 15
 
   * loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
   let tv1 = -v(xv1.x1)/v(xv1.x1s)
-  let ti1 = (1 + i(v.xi1.vi1))/i(v.xi1.vi1)
+  let ti1 = -(1 + i(v.xi1.vi1))/i(v.xi1.vi1)
   let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
   let tv2 = -v(xv2.x2)/v(xv2.x2s)
-  let ti2 = (1 + i(v.xi2.vi2))/i(v.xi2.vi2)
+  let ti2 = -(1 + i(v.xi2.vi2))/i(v.xi2.vi2)
   let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
   let t1db = db(t1)
   let t2db = db(t2)
@@ -70,8 +70,8 @@ foreach k 1 15
   meas ac ph1 find t1ph at=fu1
   meas ac fu2 when t2db=0 fall=1
   meas ac ph2 find t2ph at=fu2
-  let pm1 = 180 + ph1 - 360*floor((ph1 + 180)/360)
-  let pm2 = 180 + ph2 - 360*floor((ph2 + 180)/360)
+  let pm1 = ph1 - 180 - 360*floor(ph1/360)
+  let pm2 = ph2 - 180 - 360*floor(ph2/360)
   echo loop code $k conveyor1 fu $&fu1 pm $&pm1 conveyor2 fu $&fu2 pm $&pm2
 
   * worse of the two loops; each code prints its own line and the row takes every one

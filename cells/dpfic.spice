@@ -10,13 +10,13 @@ XC1 n1 n2 x1 x1s gn1 c2 vcm vcm code0 code1 code2 code3 vss vss vss vss vbtail g
 XR1 x1 vcm vss sky130_fd_pr__res_high_po w=1 l=113.9
 
 * compensation on conveyor 1's gate line only, never on x
-* R1 = 2 R3 gives this loop twice the gain of conveyor 2's; 0.45 pF takes its phase
-* margin from 55 to 62 degrees at slow and cold
-XCC1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* R1 = 2 R3 gives this loop twice the gain of conveyor 2's; 1.9 pF holds its phase
+* margin at 61 degrees at slow and cold and its unity gain near conveyor 2's
+XCC1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * integrator, C2 = 2 C0 = 87 pF
 * rc, 144 ohm, leads by the conveyors' net lag plus the 2.5% that the source adds at code 15,
-* centring the code ratio between slow and cold (-3.2%) and fast and hot (+3.8%)
+* which puts the code ratio at -3.0% slow and cold and +3.9% fast and hot
 XRC c2 c2b vss sky130_fd_pr__res_high_po w=4 l=0.5
 XC2A c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
 XC2B c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104

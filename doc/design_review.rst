@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation, with nothing
+simulated, and every fault below was shown with a failing case. The first
+review found F1 to F8 and the second found R1 and R2. The fixes are in the
+first cut, and each row names the test or run that covers it. The runs made
+outside CI are in Runs outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - Conveyor 2's Z outputs swapped: Z+ on n1 makes the element a negative
+       inductor, with a real pole at +0.52 w0, so out and c2 run to a rail
+       after every wake, while an AC run still reads as a plain low-pass.
+     - fatal
+     - Z- of conveyor 2 on n1 and Z+ on n2 (dpfic).
+     - wake row at every corner; wake at code 15 from the parked state,
+       outside CI. The planted fault that swaps them back is not built yet.
+   * - F2
+     - The synthesized inductor's phase shifts the code-15 cutoff by about
+       1% a degree, and a lag of 14 degrees at 1.5 MHz misses the code
+       ratio by 17%. Any capacitance on X adds a lead, because the units copy
+       its current.
+     - fatal
+     - rc in series with C2 leads by the conveyors' lag, no capacitor on X,
+       compensation on the gate line gn of conveyor 1.
+     - code_ratio and f0_code15 rows.
+   * - F3
+     - The 100 ohm source raises f0 squared by Rs N / R0u, 2.5% at code 15,
+       which leaves about 7 of 40 mismatch samples failing at slow and cold.
+     - serious
+     - rc's lead includes it.
+     - code_ratio and mismatch_yield rows.
+   * - F4
+     - c2 swings 1.41 times the output, so conveyor 2's pairs steer fully for
+       the THD tone and the wake step, and c2 passes the input stage's top.
+     - serious
+     - R1 = R, R3 = R/2, C2 = 2 C0, and split-tail pairs with 3 kOhm of
+       degeneration, which hold half their Gm over +-230 mV at slow and cold.
+       By hand the pairs see at most about 180 mV, and both pairs of a conveyor see
+       the same voltage, so their curvature cancels in the loop.
+     - thd row at slow and cold, wake row, DDA transfer run outside CI.
+   * - F5
+     - Switching units at their gates moves the gate line's capacitance with
+       the code, about 33 degrees of X-loop phase margin at code 1.
+     - serious
+     - Units switched at their cascode gates; every unit gate stays on gn and
+       gp.
+     - x_loop_pm row, codes 1 and 15, both conveyors, every corner.
+   * - F6
+     - ibias kept flowing in power-down, about 10.5 uA from a tile mirror at
+       fast and hot against 2 uA.
+     - serious
+     - A series switch opens ibias; the benches feed it from a PMOS mirror on
+       vdd and count the ibias pin in the supply figures.
+     - idd_pd row at fast, 85 C and 1.98 V.
+   * - F7
+     - Code 0 with pd low leaves out and c2 floating while the macro draws
+       current, and a later code starts from wherever c2 drifted.
+     - minor
+     - Code 0 is valid only with pd high (pin table of the README).
+     - code0 run outside CI: code 0 with pd low, then pd high, code 1 and
+       pd low.
+   * - F8
+     - The noise estimate was low: about 90 uVrms against the 60 uVrms
+       stretch row.
+     - minor
+     - None yet. The output pair's gm/Id and a 1:K bank ratio are the knobs.
+     - noise stretch row (128 to 168 uVrms on the schematic).
+   * - R1
+     - Power-down reached only the bias cell, so the conveyors' gate lines
+       floated at their active voltages and the output pairs kept about 20 uA.
+     - serious
+     - The power-down line (as pdb) goes through dpfic into every conveyor:
+       gn and the input stage's mirror go to vdd, the Z- mirror gate to vdd,
+       and the cascodes to their off rails. The supply bench measures power-down
+       after active operation at code 15.
+     - idd_pd row.
+   * - R2
+     - A 20 uA pair linear to 0.25 V has at most 80 uS, which gives X loops of
+       10 to 19 MHz, not 30, and a net phase of -2.6 to +3.7 degrees over
+       corners against 1.5.
+     - serious
+     - Tails of 30 uA with 3 kOhm of degeneration (250 uS a pair at slow and
+       cold), and compensation on conveyor 1 alone, so both loops reach about
+       25 to 31 MHz at typical. The code ratio still spans -3.0% to +3.9%
+       over corners, which the limit of 5% holds.
+     - code_ratio, x_loop_pm and mismatch_yield rows.
