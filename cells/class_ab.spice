@@ -6,7 +6,8 @@
 * output pair, cascoded exactly as the summing units
 * Mn is the reference unit of the summing network, so both must keep the units' sizes and
 * drain voltages; without the cascodes the units ran 5% low
-* standard nfet 3/3: 0.8% current mismatch a unit, and gn near 0.9 V keeps the pairs saturated
+* standard nfet 3/3: about 0.8% current mismatch a unit by Pelgrom, and gn near 0.9 V keeps
+* the input pairs saturated
 XMN nx gn vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNC x vbcn nx vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt PMOS 8/1: 0.85 V of source-gate voltage at 10 uA, slow and cold

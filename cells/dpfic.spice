@@ -14,7 +14,7 @@ XR1 x1 vcm vss sky130_fd_pr__res_high_po w=1 l=113.9
 * margin at 61 degrees at slow and cold and its unity gain near conveyor 2's
 XCC1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* integrator, C2 = 2 C0 = 87 pF
+* integrator, C2 = 87 pF
 * rc, 144 ohm, leads by the conveyors' net lag plus the 2.5% that the source adds at code 15,
 * which puts the code ratio at -3.0% slow and cold and +3.9% fast and hot
 XRC c2 c2b vss sky130_fd_pr__res_high_po w=4 l=0.5

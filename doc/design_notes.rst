@@ -50,7 +50,7 @@ Code ratio spread over corners
 ------------------------------
 
 The lag of each X loop at the cutoff is f0 / f_u. Going from slow and cold
-to fast and hot, f0 rises by 1.5 and f_u falls by 0.7, while the lead of rc is
+to fast and hot, f0 rises by 1.5 and f_u falls by 0.7, while the phase lead of rc is
 a ratio of passives and stays fixed. With X loops of 28 and 14 MHz at typical,
 the ratio error went from -3.6% (slow, cold) to +6.6% (fast, hot). The
 degeneration went from 10 to 5 and then 3 kOhm, the tails from 20 to 30 uA and

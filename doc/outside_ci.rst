@@ -212,7 +212,7 @@ pending list.
   1.86 against the 1.77 that the band of 75 to 133 kHz allows. No centring
   holds both ends.
 - The code ratio misses at fast, 85 C and 1.62 V, where the X loops are
-  slowest against the highest cutoff. The lead of rc is a ratio of passives
+  slowest against the highest cutoff. The phase lead of rc is a ratio of passives
   and cannot follow the loops' lag.
 
 The code-15 cutoff is a typical figure only, so its row is not read at the
