@@ -5,7 +5,8 @@ The plan was reviewed twice by reading and hand calculation, with nothing
 simulated, and every fault below was shown with a failing case. The first
 review found F1 to F8 and the second found R1 and R2. The fixes are in the
 first cut, and each row names the test or run that covers it. The runs made
-outside CI are in Runs outside CI.
+outside CI are in Runs outside CI. Measured figures in the table are from
+those runs and from signoff run on the schematic, as the README gives them.
 
 .. list-table::
    :header-rows: 1
