@@ -75,7 +75,7 @@ those runs and from signoff run on the schematic, as the README gives them.
        stretch row.
      - minor
      - None yet. The output pair's gm/Id and a 1:K bank ratio are the knobs.
-     - noise stretch row (128 to 168 uVrms on the schematic).
+     - noise stretch row (122 to 160 uVrms on the schematic, signoff run).
    * - R1
      - Power-down reached only the bias cell, so the conveyors' gate lines
        floated at their active voltages and the output pairs kept about 20 uA.

@@ -36,7 +36,7 @@ so this run shows the ladder's sign at the fastest code.
      - 0.000002
 
 The settled output lies below 1.2 V by the divider of the 100 ohm source and
-R0 (1.84 kOhm at code 15) and by the output offset.
+R0 (about 1.9 kOhm at code 15) and by the output offset.
 
 Input stage transfer
 --------------------
