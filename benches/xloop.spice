@@ -1,6 +1,6 @@
 X-loop stability of both conveyors, opened in place at codes 1 and 15
 .option num_threads=1
-.include $ROOT/cells/dpfic.spice
+.include $ROOT/cells/nippy_tune.spice
 .param code=1
 
 * The loop is opened between each conveyor's x and its sense xs, with Middlebrook's
@@ -19,11 +19,10 @@ Rib ibm ibias 1
 
 * filter, as nippy_tune, with the X sense lines brought out
 Vpd pd 0 0
-XBIAS ibias pd vcm out c2 vbtail gp vbcn vbcp vbz pdb vdd 0 bias
-XL in out c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbcn vbcp vbz pdb vdd 0 dpfic
+XBIAS ibias pd vcm out c2 vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
+XL in out c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd 0 dpfic
 XR0 out vcm code0 code1 code2 code3 vdd 0 r0_bank
-XC0A out 0 sky130_fd_pr__cap_mim_m3_1 w=99.1 l=99.1
-XC0B out 0 sky130_fd_pr__cap_mim_m3_1 w=99.1 l=99.1
+XC0 out 0 shunt_c0
 
 * probes
 Vi1 x1s x1 dc 0 ac {vac1}

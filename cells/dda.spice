@@ -8,10 +8,10 @@ XMA1 out y1 sa1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 XMA2 a y2 sa2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 3 kOhm: 250 uS a pair, at least half of it over +-230 mV at slow and cold (dda_transfer run)
 * 5 kOhm left conveyor 2's loop at 18 MHz at fast and hot and the code ratio at +4.7%
-XRA sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=8.1
+XRA sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=16.2
 XMB1 a x sb1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 out vcm sb2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB sb1 sb2 vss sky130_fd_pr__res_high_po w=1 l=8.1
+XRB sb1 sb2 vss sky130_fd_pr__res_high_po w=1 l=16.2
 
 * tails, 30 uA each, three times the 8/2 reference
 * wide and long for a low saturation voltage

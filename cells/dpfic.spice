@@ -1,33 +1,49 @@
 * digitally programmable floating impedance converter: L = R1 R3 C2 / N^2 between n1 and n2
 * each conveyor's x and its sense xs are ports so a testbench can open the X loop in place
 .include dvcc.spice
-.subckt dpfic n1 n2 c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbcn vbcp vbz pdb vdd vss
+.subckt dpfic n1 n2 c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss
 
 * conveyor 1 turns the inductor voltage into a current into C2
 * its Z- bank is unused, so its code pins are held low and zn sits on vcm
-XC1 n1 n2 x1 x1s gn1 c2 vcm vcm code0 code1 code2 code3 vss vss vss vss vbtail gp vbcn vbcp vbz pdb vdd vss dvcc
+XC1 n1 n2 x1 x1s gn1 c2 vcm vcm code0 code1 code2 code3 vss vss vss vss vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss dvcc
 * R1 = R = 37.4 kOhm
-XR1 x1 vcm vss sky130_fd_pr__res_high_po w=1 l=113.9
+XR1 x1 vcm vss sky130_fd_pr__res_high_po w=1 l=80.54
 
 * compensation on conveyor 1's gate line only, never on x
 * R1 = 2 R3 gives this loop twice the gain of conveyor 2's; 1.9 pF holds its phase
 * margin at 61 degrees at slow and cold and its unity gain near conveyor 2's
-XCC1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCC1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC2 gn2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* integrator, C2 = 87 pF
-* rc, 144 ohm, leads by the conveyors' net lag plus the 2.5% that the source adds at code 15,
-* which puts the code ratio at -3.0% slow and cold and +3.9% fast and hot
-XRC c2 c2b vss sky130_fd_pr__res_high_po w=4 l=0.5
-XC2A c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
-XC2B c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
-XC2C c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
-XC2D c2b vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
+* integrator, C2 = 2 C0 = 44.6 pF of gate, as C0
+* rc leads by the conveyors' net lag plus what the source adds at code 15
+XRC c2 c2b vss sky130_fd_pr__res_high_po w=2 l=0.4
+XC2A vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2B vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2C vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2D vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2E vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2F vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2G vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2H vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2I vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2J vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2K vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2L vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2M vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2N vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2O vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2P vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2Q vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2R vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2S vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
+XC2T vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
 
 * conveyor 2 turns the C2 voltage back into the inductor current
 * Z- draws it from n1 and Z+ delivers it to n2; swapped, the element is a negative inductor
-XC2 c2 vcm x2 x2s gn2 n2 n1 vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbcn vbcp vbz pdb vdd vss dvcc
+XC2 c2 vcm x2 x2s gn2 n2 n1 vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss dvcc
 * R3 = R/2 = 18.7 kOhm halves the swing at c2
-XR3 x2 vcm vss sky130_fd_pr__res_high_po w=1 l=56.4
+XR3 x2 vcm vss sky130_fd_pr__res_high_po w=1 l=80.54
 
 * wire estimates
 Cwx1 x1 vss 10f

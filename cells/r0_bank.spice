@@ -1,4 +1,4 @@
-* termination R0 = 27.6 kOhm / N: unit resistors switched at the vcm end
+* termination R0 = 55.2 kOhm / N: unit resistors switched at the vcm end
 .subckt r0_bank out vcm code0 code1 code2 code3 vdd vss
 
 * code inverters; the switches are PMOS, on with the gate low
@@ -34,8 +34,8 @@ Cwo out vss 60f
 
 * one unit and its switch
 .subckt r0_unit out vcm gate vdd vss
-* 27.6 kOhm, 4% above 0.707 R because the conveyors' lead and the source resistance lower Q
-XR out mid vss sky130_fd_pr__res_high_po w=1 l=83.7
-* lvt 20/0.35: 2.0% of a unit at typical, 2.3% slow and cold
-XMS mid gate vcm vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 55.2 kOhm, twice 0.707 R because the banks carry half the X current
+XR out mid vss sky130_fd_pr__res_high_po w=1 l=167.4
+* lvt 10/0.35: about 2% of a unit
+XMS mid gate vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends r0_unit

@@ -259,7 +259,7 @@ Ii2 0 x2 dc 0 ac {{iac2}}
 
 def xloop_deck(loop1, loop2):
     deck = (BENCHES / "xloop.spice").read_text()
-    deck, includes = re.subn(r"^\.include \$ROOT/cells/dpfic\.spice\n", "", deck, flags=re.M)
+    deck, includes = re.subn(r"^\.include \$ROOT/cells/nippy_tune\.spice\n", "", deck, flags=re.M)
     deck, blocks = re.subn(r"^\.subckt fixture .*?^\.ends fixture\n", lambda _: fixture(loop1, loop2), deck, flags=re.M | re.S)
     assert (includes, blocks) == (1, 1)
     return deck
@@ -344,3 +344,119 @@ def test_supply_currents(tmp_path):
     assert_measured(done, figures)
     assert figure(figures, "idd_code15_ua") == pytest.approx(100 + 20 * 15 + 8, rel=0.01)
     assert figure(figures, "idd_pd_ua") == pytest.approx(1.5, rel=0.01)
+
+
+# psrr
+PSRR_ZERO = 100e3
+PSRR_POLE = 3e6
+
+
+def supply_bandpass(scale):
+    """Ripple on vdd reaches out through a band-pass, scale times the code at its centre."""
+    return f"""\
+.subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
+Rbias ibias vss 100k
+Bcode n vss v={CODE}
+Bripple p vss v={scale}*v(n)*v(vdd)
+Chigh p q 1n
+Rhigh q vss {1 / (2 * math.pi * PSRR_ZERO * 1e-9)}
+Ebuffer r vss q vss 1
+Rlow r s 1k
+Clow s vss {1 / (2 * math.pi * PSRR_POLE * 1e3)}
+Eout out vcm s vss 1
+.ends nippy_tune
+"""
+
+
+def supply_gain_db(scale, code, frequency):
+    ratio = 1j * frequency / PSRR_ZERO
+    gain = scale * code * ratio / ((1 + ratio) * (1 + 1j * frequency / PSRR_POLE))
+    return 20 * np.log10(np.abs(gain))
+
+
+@pytest.mark.parametrize("scale", [1e-3, 2e-3])
+def test_psrr_gains(tmp_path, scale):
+    done, figures = simulate(tmp_path, "psrr", with_standin("psrr", supply_bandpass(scale)))
+    assert_measured(done, figures)
+    sweep = np.logspace(3, np.log10(30e6), 2000)
+    for code in (1, 15):
+        for name, frequency in (("1k", 1e3), ("10k", 10e3), ("100k", 100e3), ("1meg", 1e6)):
+            expected = supply_gain_db(scale, code, frequency)
+            assert figure(figures, f"psrr_code{code}_{name}_db") == pytest.approx(expected, abs=0.05)
+        worst = supply_gain_db(scale, code, sweep).max()
+        assert figure(figures, f"psrr_code{code}_worst_db") == pytest.approx(worst, abs=0.05)
+
+
+def test_psrr_no_ripple(tmp_path):
+    done, figures = simulate(tmp_path, "psrr", with_standin("psrr", FLAT))
+    assert done.returncode != 0
+    assert not any(name.startswith("psrr_") for name in figures)
+    assert "no ripple reaches out" in run_log(tmp_path, "psrr")
+
+
+# offset
+def offset_by_code(drift_per_second=0.0):
+    """out sits (0.5 N - 6) mV from vcm at code N, plus an optional ramp."""
+    return f"""\
+.subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
+Rbias ibias vss 100k
+Bcode n vss v={CODE}
+Bout out vss v=v(in) + 1e-3*(0.5*v(n) - 6) + {drift_per_second}*time
+.ends nippy_tune
+"""
+
+
+def test_offset_by_code(tmp_path):
+    done, figures = simulate(tmp_path, "offset", with_standin("offset", offset_by_code()))
+    assert_measured(done, figures)
+    for code in range(1, 16):
+        assert figure(figures, f"offset_code{code}_mv") == pytest.approx(0.5 * code - 6, abs=1e-3)
+    assert figure(figures, "offset_worst_mv") == pytest.approx(5.5, abs=1e-3)
+
+
+def test_offset_still_drifting(tmp_path):
+    done, figures = simulate(tmp_path, "offset", with_standin("offset", offset_by_code(drift_per_second=1.0)))
+    assert done.returncode != 0
+    assert "still drifts" in run_log(tmp_path, "offset")
+
+
+# dc_range
+# The stand-in loads the in pin with 100 ohm to vcm, so the pin moves half as far as the
+# source and a deck that reads the source is off by a factor of 2.
+RANGE_GAIN = 0.9
+RANGE_ABOVE = 0.15
+RANGE_BELOW = 0.08
+
+
+def compressing(above=RANGE_ABOVE, below=RANGE_BELOW, gain=RANGE_GAIN):
+    """Gain g (1 - 3 k x^2) at x = in - vcm, with k set so it is 1% down at x = above and -below."""
+    upper = 0.01 / (3 * above**2) if above else 0
+    lower = 0.01 / (3 * below**2) if below else 0
+    return f"""\
+.subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
+Rbias ibias vss 100k
+Rin in vcm 100
+Bx x vss v=v(in) - v(vcm)
+Bout out vss v=v(vcm) + {gain}*(v(x) - (v(x) > 0 ? {upper} : {lower})*v(x)*v(x)*v(x))
+.ends nippy_tune
+"""
+
+
+def test_dc_range_asymmetric(tmp_path):
+    done, figures = simulate(tmp_path, "dc_range", with_standin("dc_range", compressing()))
+    assert_measured(done, figures)
+    assert figure(figures, "gain_vcm") == pytest.approx(RANGE_GAIN, rel=1e-3)
+    assert figure(figures, "range_above_mv") == pytest.approx(RANGE_ABOVE * 1e3, abs=1)
+    assert figure(figures, "range_below_mv") == pytest.approx(RANGE_BELOW * 1e3, abs=1)
+
+
+@pytest.mark.parametrize(
+    "cell, message",
+    [(compressing(above=0, below=0), "failed"), (compressing(gain=0), "does not follow")],
+    ids=["no_compression", "no_gain"],
+)
+def test_dc_range_missing_edge(tmp_path, cell, message):
+    done, figures = simulate(tmp_path, "dc_range", with_standin("dc_range", cell))
+    assert done.returncode != 0
+    assert not any(name.startswith("range_") for name in figures)
+    assert message in run_log(tmp_path, "dc_range")
