@@ -1,10 +1,12 @@
 # nippy-tune
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest signoff pending outside-ci crossings clean
+.PHONY: setup sim test pytest layout layout-png signoff pending outside-ci crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -17,7 +19,15 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+# the drawn conveyor, build/layout/dvcc.gds
+layout:
+	$(MAGIC) layout/dvcc.tcl < /dev/null
+
+# doc/dvcc_layout.png, from the GDS
+layout-png: layout
+	klayout -zz -r layout/dvcc_png.py
+
+signoff: layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -28,8 +38,8 @@ test: pytest signoff pending
 
 # runs kept outside CI, recorded in doc/outside_ci.rst
 # signoff sim exits 1 where a row is missed, so each run's status is printed, not stopped on
-CORNERS := tt ss_cold ff_hot
-CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rclow ff_hot_rchigh ss_hot_rchigh ff_cold_rclow
+CORNERS := tt ss_cold ff_hot ss_cold_rclow ss_hot
+CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_rchigh ff_cold_rclow fs_hot sf_hot
 RECORD = out=build/$(1)/$(2)_$(3); mkdir -p $$out; \
 	$(SIGNOFF) sim runs/$(1).toml $(2) --corner $(3) --out $$out $(4) > $$out.log; status=$$?; \
 	head -1 $$out.log; grep 'missed\|not measured' $$out.log; echo "  exit $$status"
@@ -39,6 +49,13 @@ outside-ci:
 	  $(call RECORD,outside_ci,wake,$$corner,--at wake_code=15); \
 	  $(call RECORD,outside_ci,dda_transfer,$$corner); \
 	  $(call RECORD,outside_ci,code0,$$corner); \
+	  $(call RECORD,outside_ci,psrr,$$corner); \
+	  $(call RECORD,outside_ci,offset,$$corner); \
+	  $(call RECORD,outside_ci,dc_range,$$corner); \
+	done
+	@for corner in ss_cold ss_hot; do \
+	  $(call RECORD,outside_ci,tran,$$corner,--at tone=0.3); \
+	  $(call RECORD,outside_ci,xcurrent,$$corner,--schematic); \
 	done
 
 crossings:

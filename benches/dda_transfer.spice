@@ -10,9 +10,14 @@ Vpdb pdb 0 {vdd}
 Iref vdd vbtail 10u
 XMR vbtail vbtail 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* mirror cascode gate from the bias cell's vbcp leg
+XMKN vbcp vbtail 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMKP vbcp vbcp rp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRP vdd rp 0 sky130_fd_pr__res_high_po w=1 l=90
+
 * output held where the X driver keeps gn, current read in the source
-Vout out 0 0.9
-XD y1 vcm vcm vcm out vbtail pdb vdd 0 dda
+Vout out 0 0.85
+XD y1 vcm vcm vcm out vbtail vbcp pdb vdd 0 dda
 
 .control
 save i(vout)

@@ -2,14 +2,15 @@ nippy_tune gain and distortion, 300 mVpp at 20 kHz, code 4
 
 .include $ROOT/cells/nippy_tune.spice
 .option num_threads=1
+.param tone = 0.15
 
 * supplies and references
 Vdd vdd 0 {vdd}
 Vidd vdd vdd_dut 0
 Vcm vcm 0 1.0
 
-* 150 mV sine around vcm through the 100 ohm source, output load
-Vin src 0 dc 1.0 sin(1.0 0.15 20k)
+* sine of amplitude tone, 150 mV by default, around vcm through the 100 ohm source, output load
+Vin src 0 dc 1.0 sin(1.0 {tone} 20k)
 Rsrc src in 100
 Cload out 0 2p
 

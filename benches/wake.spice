@@ -21,7 +21,8 @@ XMout mirror ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 Vibias mirror ibias 0
 
 * parked until pd falls at 20 us
-Vpd pd_drive 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
+* dc 0 is the active state that the operating point below solves for
+Vpd pd_drive 0 dc 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
 Rpd pd_drive pd 1k
 
 * wake_code on the code pins
@@ -39,19 +40,24 @@ xdut vdd_dut 0 in out vcm ibias pd code0 code1 code2 code3 nippy_tune
 .control
 set num_threads=1
 save v(out)
-tran 50n 320u 0 50n
 
-* the settled value is the last point of the run, 300 us after pd falls
-let settled = v(out)[length(v(out)) - 1]
+* The settled value is the active operating point. Against the run's own last point, a
+* ladder that had run to a rail would read as settled.
+op
+let out_op = v(out)
+set out_op_value = $&out_op
+tran 50n 320u 0 50n
+let settled = $out_op_value
 let error = abs(v(out) - settled)
 meas tran error_max max error from=60u to=320u
 let settle_mv = error_max*1e3
 
 * for the datasheet: settled output, and the time from pd falling to within 2 mV for good
-meas tran last_exit when error=2m fall=last
+let outside = time*(error gt 2m)
 let out_settled_v = settled
-let settle_time_us = (last_exit - 20u)*1e6
-print settle_mv out_settled_v settle_time_us
+let out_end_v = v(out)[length(v(out)) - 1]
+let settle_time_us = (vecmax(outside) - 20u)*1e6
+print settle_mv out_settled_v out_end_v settle_time_us
 .endc
 
 .end

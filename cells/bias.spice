@@ -26,7 +26,7 @@ XRN rn vss vss sky130_fd_pr__res_high_po w=1 l=90
 
 * PMOS cascode gate: vdd less 0.3 V less the cascode's own Vsg
 XMKN vbcp vbtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMKP vbcp vbcp rp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMKP vbcp vbcp rp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRP vdd rp vss sky130_fd_pr__res_high_po w=1 l=90
 
 * hold line for the quasi-floating gates, active low

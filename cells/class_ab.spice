@@ -10,8 +10,8 @@ XMNC2 x vbcn nx vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * lvt 12/2.5: 30 um2 for about 1.7% a unit, and it fits under 1.62 V at slow and cold
 XMP1 px gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMP2 px gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPC1 x vbcp px vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPC2 x vbcp px vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPC1 x vbcp px vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPC2 x vbcp px vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * class-AB coupling
 * gq follows gn through the MIM, about three times the PMOS gates on gq
@@ -28,8 +28,4 @@ XMH gq holdb gp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 * drew 140 uA a conveyor; high, with the cascodes off, nothing conducts
 XMPD gn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-Cwx x vss 20f
-Cwg gn vss 30f
-Cwq gq vss 40f
 .ends class_ab

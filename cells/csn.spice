@@ -64,21 +64,16 @@ XSN1 cmn1 cmp1 cn1 vbcn vbcp vdd vss cascode_switch
 XSN2 cmn2 cmp2 cn2 vbcn vbcp vdd vss cascode_switch
 XSN3 cmn3 cmp3 cn3 vbcn vbcp vdd vss cascode_switch
 
-* wire estimates
-Cwzp zp vss 40f
-Cwzn zn vss 40f
-Cwgn gn vss 40f
-Cwgq gq vss 60f
-Cwmd md vss 20f
-Cwnd nd vss 20f
 .ends csn
 
 * one Z+ unit: NMOS and PMOS copies of the output pair, both cascoded
+* The PMOS cascodes are standard devices because an off lvt cascode, at Vsg = 0, leaked
+* about 75 nA a unit at fast and hot into the output.
 .subckt zp_unit zp gn gq cgn cgp vdd vss
 XMN nc gn vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNC zp cgn nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP pc gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPC zp cgp pc vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPC zp cgp pc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends zp_unit
 
 * one Z- unit: quarter copies of both halves, into the x4 mirrors
@@ -88,7 +83,7 @@ XMPC zp cgp pc vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.5
 XMN nc gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNC md cgn nc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMP pc gq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPC nd cgp pc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMPC nd cgp pc vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends zn_unit
 
 * cascode gate drive of one bit: on, cgn = vbcn and cgp = vbcp; off, cgn = vss and cgp = vdd

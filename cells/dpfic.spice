@@ -6,12 +6,10 @@
 * conveyor 1 turns the inductor voltage into a current into C2
 * its Z- bank is unused, so its code pins are held low and zn sits on vcm
 XC1 n1 n2 x1 x1s gn1 c2 vcm vcm code0 code1 code2 code3 vss vss vss vss vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss dvcc
-* R1 = R = 37.4 kOhm
+* R1 = R3 = R / sqrt 2 = 26.4 kOhm, so both loops have the same gain and X pole
 XR1 x1 vcm vss sky130_fd_pr__res_high_po w=1 l=80.54
 
-* compensation on conveyor 1's gate line only, never on x
-* R1 = 2 R3 gives this loop twice the gain of conveyor 2's; 1.9 pF holds its phase
-* margin at 61 degrees at slow and cold and its unity gain near conveyor 2's
+* compensation on the gate lines, never on x
 XCC1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC2 gn2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
@@ -42,7 +40,6 @@ XC2T vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.3
 * conveyor 2 turns the C2 voltage back into the inductor current
 * Z- draws it from n1 and Z+ delivers it to n2; swapped, the element is a negative inductor
 XC2 c2 vcm x2 x2s gn2 n2 n1 vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss dvcc
-* R3 = R/2 = 18.7 kOhm halves the swing at c2
 XR3 x2 vcm vss sky130_fd_pr__res_high_po w=1 l=80.54
 
 * wire estimates

@@ -130,6 +130,15 @@ Eout out vss in vss 1
 .ends nippy_tune
 """
 
+# Below vcm the source pushes out above it, and above vcm it lets go, so no operating point exists.
+NO_OPERATING_POINT = """\
+.subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
+Rbias ibias vss 100k
+Rout out vss 1k
+Bpush vss out i=v(out) < v(vcm) ? 2m : 0
+.ends nippy_tune
+"""
+
 
 # ac
 @pytest.mark.parametrize("q", [BUTTERWORTH, 1.0])
@@ -321,9 +330,10 @@ def test_wake_settling(tmp_path, tau):
     done, figures = simulate(tmp_path, "wake", with_standin("wake", wake_rc(tau)))
     assert_measured(done, figures)
 
-    # The target moves halfway through the 2 ns fall of pd.
+    # The target moves halfway through the 2 ns fall of pd, and the error is taken against the
+    # active operating point, which the stand-in approaches for good.
     start = 20.001e-6
-    expected = 200 * (math.exp(-(60e-6 - start) / tau) - math.exp(-(320e-6 - start) / tau))
+    expected = 200 * math.exp(-(60e-6 - start) / tau)
     assert figure(figures, "settle_mv") == pytest.approx(expected, rel=0.01)
 
 
@@ -352,7 +362,7 @@ PSRR_POLE = 3e6
 
 
 def supply_bandpass(scale):
-    """Ripple on vdd reaches out through a band-pass, scale times the code at its centre."""
+    """Ripple on vdd reaches out through a band-pass of 100 kHz to 3 MHz, about scale times the code between."""
     return f"""\
 .subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
 Rbias ibias vss 100k
@@ -387,37 +397,42 @@ def test_psrr_gains(tmp_path, scale):
         assert figure(figures, f"psrr_code{code}_worst_db") == pytest.approx(worst, abs=0.05)
 
 
-def test_psrr_no_ripple(tmp_path):
-    done, figures = simulate(tmp_path, "psrr", with_standin("psrr", FLAT))
+@pytest.mark.parametrize(
+    "cell, message",
+    [(FLAT, "no ripple reaches out"), (NO_OPERATING_POINT, "operating point could not be simulated")],
+    ids=["no_ripple", "no_operating_point"],
+)
+def test_psrr_no_figures(tmp_path, cell, message):
+    done, figures = simulate(tmp_path, "psrr", with_standin("psrr", cell))
     assert done.returncode != 0
     assert not any(name.startswith("psrr_") for name in figures)
-    assert "no ripple reaches out" in run_log(tmp_path, "psrr")
+    assert message in run_log(tmp_path, "psrr")
 
 
 # offset
-def offset_by_code(drift_per_second=0.0):
-    """out sits (0.5 N - 6) mV from vcm at code N, plus an optional ramp."""
-    return f"""\
+OFFSET_BY_CODE = f"""\
 .subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
 Rbias ibias vss 100k
 Bcode n vss v={CODE}
-Bout out vss v=v(in) + 1e-3*(0.5*v(n) - 6) + {drift_per_second}*time
+Bout out vss v=v(in) + 1e-3*(0.5*v(n) - 6)
 .ends nippy_tune
 """
 
 
 def test_offset_by_code(tmp_path):
-    done, figures = simulate(tmp_path, "offset", with_standin("offset", offset_by_code()))
+    """out sits (0.5 N - 6) mV from vcm at code N."""
+    done, figures = simulate(tmp_path, "offset", with_standin("offset", OFFSET_BY_CODE))
     assert_measured(done, figures)
     for code in range(1, 16):
         assert figure(figures, f"offset_code{code}_mv") == pytest.approx(0.5 * code - 6, abs=1e-3)
     assert figure(figures, "offset_worst_mv") == pytest.approx(5.5, abs=1e-3)
 
 
-def test_offset_still_drifting(tmp_path):
-    done, figures = simulate(tmp_path, "offset", with_standin("offset", offset_by_code(drift_per_second=1.0)))
+def test_offset_no_operating_point(tmp_path):
+    done, figures = simulate(tmp_path, "offset", with_standin("offset", NO_OPERATING_POINT))
     assert done.returncode != 0
-    assert "still drifts" in run_log(tmp_path, "offset")
+    assert not any(name.startswith("offset_") for name in figures)
+    assert "operating point could not be simulated" in run_log(tmp_path, "offset")
 
 
 # dc_range
@@ -452,11 +467,15 @@ def test_dc_range_asymmetric(tmp_path):
 
 @pytest.mark.parametrize(
     "cell, message",
-    [(compressing(above=0, below=0), "failed"), (compressing(gain=0), "does not follow")],
-    ids=["no_compression", "no_gain"],
+    [
+        (compressing(above=0, below=0), r"meas dc upper .* failed"),
+        (compressing(gain=0), r"out does not follow in"),
+        (NO_OPERATING_POINT, r"operating point could not be simulated"),
+    ],
+    ids=["no_compression", "no_gain", "no_operating_point"],
 )
-def test_dc_range_missing_edge(tmp_path, cell, message):
+def test_dc_range_no_figures(tmp_path, cell, message):
     done, figures = simulate(tmp_path, "dc_range", with_standin("dc_range", cell))
     assert done.returncode != 0
     assert not any(name.startswith("range_") for name in figures)
-    assert message in run_log(tmp_path, "dc_range")
+    assert re.search(message, run_log(tmp_path, "dc_range"))

@@ -1,0 +1,65 @@
+nippy_tune DC input range at code 4, input swept 0.6 to 1.4 V
+
+.include $ROOT/cells/nippy_tune.spice
+.option num_threads=1
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vidd vdd vdd_dut 0
+Vcm vcm 0 1.0
+
+* swept input through the 100 ohm source, output load
+Vin src 0 dc 1.0
+Rsrc src in 100
+Cload out 0 2p
+
+* bias mirror, 10 uA into ibias
+Iref ref 0 10u
+XMref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMout mirror ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vibias mirror ibias 0
+
+* power-down low, code 4
+Vpd pd_drive 0 dc 0
+Rpd pd_drive pd 1k
+Vcode0 code0_drive 0 dc 0
+Rcode0 code0_drive code0 1k
+Vcode1 code1_drive 0 dc 0
+Rcode1 code1_drive code1 1k
+Vcode2 code2_drive 0 dc {vdd}
+Rcode2 code2_drive code2 1k
+Vcode3 code3_drive 0 dc 0
+Rcode3 code3_drive code3 1k
+
+xdut vdd_dut 0 in out vcm ibias pd code0 code1 code2 code3 nippy_tune
+
+.control
+set num_threads=1
+save v(out) v(in)
+
+* A DC sweep, because a ramp is quasi-static only against the pseudo-resistors, which are
+* far slower when cold. Each point needs gmin stepping on these cells. The fallback to a
+* short transient is switched off, so a point that fails stops the run.
+optran 1 1 1 0 10u 0
+dc vin 0.6 1.4 2m
+
+* gain from the in pin, so the 100 ohm source's share is left out
+let gain = deriv(v(out))/deriv(v(in))
+meas dc gain_vcm find gain at=1.0
+
+* Without a gain at vcm there is nothing to hold to 1%, so the run stops.
+if abs(gain_vcm) < 0.5
+  echo "Error: out does not follow in, gain $&gain_vcm at vcm"
+  quit 1
+end
+let change = abs(gain/gain_vcm - 1)
+
+* the range ends where the gain has moved 1% from its value at vcm, read on the in pin
+meas dc upper find v(in) when change=0.01 cross=1 from=1.0
+meas dc lower find v(in) when change=0.01 cross=last to=1.0
+let range_above_mv = (upper - 1.0)*1e3
+let range_below_mv = (1.0 - lower)*1e3
+print gain_vcm range_above_mv range_below_mv
+.endc
+
+.end

@@ -1,0 +1,70 @@
+X-loop stability of one conveyor, loaded as conveyor 2 in the filter, codes 1 and 15
+.option num_threads=1
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/r0_bank.spice
+.param code=1
+
+* Both fixtures are the same conveyor, one with Middlebrook's voltage injection and one with
+* the current injection, so both come out of one AC run.
+.subckt fixture vdd vcm code0 code1 code2 code3 vac=0 iac=0
+* ibias from the tile's PMOS mirror
+XMR ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMM ibm ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Iref ref 0 10u
+Rib ibm ibias 1
+Vpd pd 0 0
+XBIAS ibias pd vcm n2 vcm vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
+
+* y1 = c2 and y2 = vcm, held at vcm; X resistor and gate-line capacitor as in the filter
+XC y1 vcm x xs gn n2 n1 vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd 0 dvcc
+Vy y1 vcm 0
+XRX x vcm 0 sky130_fd_pr__res_high_po w=1 l=80.54
+XCC gn 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Z- into the source side, Z+ into the output with C0, the load and the R0 bank
+Vin src 0 1.0
+Rs src n1 100
+XC0 0 n2 0 0 sky130_fd_pr__nfet_01v8 w=667 l=4 ad=193 as=193 pd=1334 ps=1334
+Cl n2 0 2p
+XR0 n2 vcm code0 code1 code2 code3 vdd 0 r0_bank
+
+* probes
+Vi xs x dc 0 ac {vac}
+Ii 0 x dc 0 ac {iac}
+.ends fixture
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 1.0
+Vc0 cs0 0 {vdd*(code-2*floor(code/2))}
+Vc1 cs1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 cs2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 cs3 0 {vdd*floor(code/8)}
+Rc0 cs0 code0 1k
+Rc1 cs1 code1 1k
+Rc2 cs2 code2 1k
+Rc3 cs3 code3 1k
+
+XV vdd vcm code0 code1 code2 code3 fixture vac=1
+XI vdd vcm code0 code1 code2 code3 fixture iac=1
+
+.control
+save v(xv.x) v(xv.xs) i(v.xi.vi)
+foreach k 1 15
+  alterparam code = $k
+  reset
+  ac dec 20 100k 1g
+
+  * loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
+  let tv = -v(xv.x)/v(xv.xs)
+  let ti = -(1 + i(v.xi.vi))/i(v.xi.vi)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0 fall=1
+  meas ac ph find tph at=fu
+  let pm_deg = ph - 180 - 360*floor(ph/360)
+  echo loop code $k fu $&fu pm $&pm_deg
+  print pm_deg
+end
+.endc
+.end
