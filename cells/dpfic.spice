@@ -15,7 +15,7 @@ XCC2 gn2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * integrator, C2 = 2 C0 = 44.6 pF of gate, as C0
 * rc leads by the conveyors' net lag plus what the source adds at code 15
-XRC c2 c2b vss sky130_fd_pr__res_high_po w=2 l=0.4
+XRC c2 c2b vss sky130_fd_pr__res_high_po w=2 l=0.65
 XC2A vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
 XC2B vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38
 XC2C vss c2b vss vss sky130_fd_pr__nfet_01v8 w=73.4 l=4 ad=21.3 as=21.3 pd=147.38 ps=147.38

@@ -1,12 +1,170 @@
+============
 Design notes
 ============
 
-These are the failures met while bringing the first cut of nippy-tune up on
-transistors, each with its cause and the fix that went in. Figures are from
-``signoff sim`` on the schematic, at the corner named.
+These are the failures met while bringing nippy-tune up on transistors, each
+with its cause and the fix that went in. Figures are from ``signoff sim`` on the
+schematic at the corner named, unless a note names another run. Runs marked as
+probe decks were scratch decks that printed operating points and were not kept.
+
+Class-AB conveyor at five corners
+=================================
+
+These notes come from the rework that made the X driver class AB, moved the
+corners from three to five and drew the conveyor.
+
+Quasi-floating gate settled away from its bias
+----------------------------------------------
+
+The PMOS half of the X driver takes its signal from gn through the 12.8 pF
+coupling capacitor, and its DC level from gp through a pseudo-resistor. With a
+minimum pfet_01v8 as the pseudo-resistor (gate on gp, so Vsg = 0) and an lvt
+NMOS hold switch, gq settled 0.14 V below gp at tt and 0.5 V below at ff_hot
+(probe deck), because the switch's drain leakage was larger than the
+pseudo-resistor's conduction. Each output PMOS then ran at 18 to 37 uA, and the
+X loops fell to 12 MHz at the hot corners, which put the code ratio at 9 to 11%.
+A PMOS hold switch turned the error round: gq sat 0.4 V above gp at ss_cold and
+the PMOS half was off.
+
+The pseudo-resistor's gate now sits on vbq, the gate of a 4/4 lvt diode that
+the bias cell runs at 100 nA from gp. The 0.42/10 pseudo-resistor then conducts
+about 1 nA worth, gq sits within 0.4 mV of gp at all five corners, and the
+coupling stays at 0.74 to 0.82 of gn above a few hundred hertz. The hold switch
+is a PMOS, on while holdb is low.
+
+Hold switch released too early
+------------------------------
+
+The pseudo-resistor's time constant is near half a millisecond, so gq must be
+held at gp until gp has settled after power-down. The hold line is released by
+1 uA from the reference discharging a 5 pF MIM through a switch, a few
+microseconds after pd falls, and the wake row reads 0.008 to 0.15 mV.
+
+Conveyor 1 limited by its X pole
+--------------------------------
+
+With R1 = R and R3 = R/2, conveyor 1's X node (R1 with about 80 fF) put a pole
+near 48 MHz at ss_cold, and its phase margin was 48 degrees at code 15 with
+5 pF on gn1. A resistor in series with that capacitor, to cancel the pole with
+a zero, only raised the loop's unity gain and took the margin to 36 degrees.
+R1 and R3 are now equal at R / sqrt 2 (26.4 kOhm), which keeps R1 R3 C2 and
+so L, gives both loops the same gain and X pole, and lets both take the same
+1.25 pF on their gate lines. The c2 swing grows by sqrt 2, which the 6 kOhm
+degeneration covers (half Gm over +-310 mV in the dda_transfer run).
+
+Phase margin lower at code 15
+-----------------------------
+
+Both loops lost 5 to 8 degrees from code 1 to code 15. Every unit's cascode
+couples its source swing into its gate line, and at code 15 the gate lines of
+the units that were on carried that into vbcn and vbcp, which also bias the
+output pair's cascodes. A 5 pF MIM on each line in the bias cell halves the
+loss. What remains follows the gate lines' capacitance, which is lower with the
+units on (an off unit's copy sits in triode with more gate capacitance).
+
+Code ratio spread and the MIM capacitors
+----------------------------------------
+
+The X loops' lag at the code-15 cutoff is f0 / f_u for each loop. From ss_cold
+to ss_hot f_u falls to about half (temperature and the passives) while the MIM
+corners and the resistors raise f0 by 1.7, so the lag tripled while rc's lead,
+a ratio of passives, stood still. With MIM for C0 and C2 the code ratio spanned
+-0.4% to +7.3%. The cutoff's own spread was x1.88 at code 1 (76.0 to 142.9 kHz
+at ff_hot and ss_cold_rclow) against the band's x1.773.
+
+C0 and C2 are now nfet_01v8 gates in inversion, biased at vcm. In the kit's
+models their capacitance moves 0.6% over the five corners where the MIM moves
+13%, and about 1% over the output swing. Only res_high_po then spreads the
+cutoff, x1.45, and the code-1 cutoff reads 81.2 to 120.9 kHz. The lag spread
+shrinks with it, and the code ratio spans -3.2% to +3.2% before rc was
+recentred. Note that the kit's corners may not carry the whole oxide-thickness
+tolerance of a gate capacitor. L = 4 um keeps each finger's channel resistance
+below 0.2 degrees of phase at 2 MHz.
+
+Lead that follows the lag
+-------------------------
+
+rc was tried as a triode MOSFET whose gate sat one replica Vgs from vcm, so that
+its conductance followed a device gm. An NMOS needs vcm plus an lvt Vgs, 1.66 V
+at ss_cold, which a 1.62 V supply cannot give. A PMOS puts its gate near 0.15 V
+at ss_cold, where the replica's current sink fell into triode, and the lead grew
+when cold instead of hot: the code ratio read -8.0% at ss_cold. rc stayed a
+res_high_po. A metal rc, for its 0.32%/K, does no better, because the corners
+move metal by 15% too and pair high resistance with cold: 148 ohm at ss_cold
+against 99 ohm at ss_hot for the same strip.
+
+Output offset and supply rejection
+----------------------------------
+
+With the input at vcm the output read -35 mV at ff_hot and +10 mV at ss_cold,
+and supply rejection was near -29 dB. Both came from the input stage. The
+mirror load's diode sits at vdd less its Vsg while the output sits at the X
+driver's gate level, so the output device saw a different Vds, and the DDA's
+gain of about 20 turned that into 45 mV of offset per volt of mismatch (a DC run
+of the DDA alone with its output held at 0.6 to 1.2 V). The mirror is now
+cascoded on vbcp, with both mirror devices at 0.3 V. Cascoding the input pairs
+too, on vbcn, took the offset to 9 mV and the rejection to -36 to -40 dB at tt
+and ss_cold, but vbcn leaves too little room: at ss_hot the input devices
+reached triode and the loops fell to 10 MHz, and at ff_hot the output-side
+cascode reached triode and the code-1 cutoff fell to 69.6 kHz. Only the mirror
+cascode was kept. The rejection figures are in Runs outside CI.
+
+Leakage of the off units
+------------------------
+
+After the mirror cascode the offset at ff_hot still ran from +32 mV at code 1
+to -21 mV at code 15, as a + b (15 - N) / N. The PMOS cascode of each off unit
+was an lvt device at Vsg = 0 and leaked about 75 nA into the output at fast and
+hot. Every PMOS cascode is now a standard pfet_01v8, and the offset stays within
+-17.4 to +6 mV over codes and corners (offset run, schematic).
+
+Wake bench read a railed ladder as settled
+------------------------------------------
+
+The wake bench took its settled value from the last point of the run. With
+conveyor 2's Z outputs swapped back (the planted fault) the ladder runs to
+0.23 to 0.57 V and stays there, which read as settled within 2 mV at tt and
+ff_hot. The settled value is now the active operating point, and the fault
+reads 11 to 1324 mV at four of the five corners. At tt the faulty ladder's own
+operating point is the railed state, so that corner alone does not see it.
+
+Cutoff at code 1, three attempts
+--------------------------------
+
+The code-1 band of 75 to 133 kHz was expected to be out of reach, because the
+MIM and res_high_po alone span x1.815 between ff_hot and ss_cold_rclow. Three
+attempts were run, each on the schematic with the ac bench at both corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ff_hot (kHz)
+     - ss_cold_rclow (kHz)
+   * - 1
+     - class-AB conveyor, half-weight banks, C0 and C2 halved (MIM)
+     - 75.97
+     - 142.9
+   * - 2
+     - R1 = R3 = R / sqrt 2, equal compensation
+     - 75.46
+     - 142.0
+   * - 3
+     - C0 and C2 as nfet gates, centred at 98 kHz at tt
+     - 81.21
+     - 120.9
+
+The third meets the band with about 8% in hand at each end, so the row is met
+and not out of reach.
+
+First cut
+=========
 
 X driver is class A
 -------------------
+
+This note is history: the class-AB follower above replaced the class-A driver.
 
 A Monticelli class-AB control needs two floating transistors between the
 output gates, and the PMOS one is biased from a stack of two PMOS source-gate

@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, with nothing
+The plan was reviewed by reading and hand calculation, with nothing
 simulated, and every fault below was shown with a failing case. The first
-review found F1 to F8 and the second found R1 and R2. The fixes are in the
-first cut, and each row names the test or run that covers it. The runs made
+review found F1 to F8 and the second found R1 and R2, whose fixes are in the
+first cut. The revision after the first cut was reviewed once more, with runs
+of the first cut at the crossings of the specified ranges: F9 to F11, F17 and
+F18 come from those runs and F12 to F16 from the reading. Each row names the
+test or run that covers it. The runs made
 outside CI are in Runs outside CI. Measured figures in the table are from
 those runs and from signoff run on the schematic, as the README gives them.
 
@@ -24,7 +27,8 @@ those runs and from signoff run on the schematic, as the README gives them.
      - fatal
      - Z- of conveyor 2 on n1 and Z+ on n2 (dpfic).
      - wake row at every corner; wake at code 15 from the parked state,
-       outside CI. The planted fault that swaps them back is not built yet.
+       outside CI; the planted fault that swaps them back, which fails the
+       wake row.
    * - F2
      - The synthesized inductor's phase shifts the code-15 cutoff by about
        1% a degree, and a lag of 14 degrees at 1.5 MHz misses the code
@@ -95,3 +99,81 @@ those runs and from signoff run on the schematic, as the README gives them.
        25 to 31 MHz at typical. The code ratio still spans -3.0% to +3.9%
        over corners, which the limit of 5% holds.
      - code_ratio, x_loop_pm and mismatch_yield rows.
+   * - F9
+     - The locked corners paired the passives with the temperature that
+       offsets them. With passives high at 85 C and low at -40 C the first
+       cut read 72.65 and 135.46 kHz at code 1, and the MIM and res_high_po
+       alone span x1.815 against the band's x1.773.
+     - serious
+     - Both extremes are locked corners (ff_hot, ss_cold_rclow). C0 and C2
+       are nfet gates, whose capacitance moves 0.6% over the corners in the
+       kit's models, so only the resistors spread the cutoff (x1.45).
+     - f0_code1 row at five corners; the three attempts in the design
+       notes.
+   * - F10
+     - The code ratio read 6.4% at ss, 1.62 V, 85 C with passives low,
+       where the slowest X loops meet a high cutoff.
+     - serious
+     - ss_hot is a locked corner. Faster loops through a doubled output
+       stage (F13), gate capacitors that narrow the cutoff's spread, and rc
+       recentred over the five corners.
+     - code_ratio row at ss_hot.
+   * - F11
+     - The class-A driver let X source at most 10 uA, about 270 mV above
+       vcm at DC.
+     - serious
+     - Class-AB follower of F12. At DC it is still class A, so the DC input
+       range is measured and stated.
+     - wake row at ss_cold_rclow; dc_range and xcurrent runs outside CI.
+   * - F12
+     - A floating class-AB control between the gate lines needs about
+       1.90 V at ss_cold.
+     - fatal for that topology
+     - Quasi-floating PMOS gate gq, coupled from gn by a 12.8 pF MIM,
+       biased from gp through a pseudo-resistor on vbq and held at gp by a
+       switch during power-down and a few microseconds after.
+     - x_loop_pm and wake rows; xcurrent run at ss_cold and ss_hot.
+   * - F13
+     - Degeneration alone cannot make the loop lag follow the cutoff.
+     - fatal for code_ratio at ss_hot
+     - Output pair of two units with the banks at half weight, C0 and C2
+       halved and R0 doubled to keep f0 and Q, and rc recentred. A lead that
+       follows the lag was tried and did not fit (design notes).
+     - code_ratio and x_loop_pm rows at five corners, mismatch_yield at
+       both slow and cold corners.
+   * - F14
+     - The PMOS signal gate line slows the loop, and a 30 um2 lvt copy
+       mismatches by 2%.
+     - serious
+     - Quarter-size Z- copies, the PMOS line counted in the compensation,
+       and the speed recovered through the doubled output stage.
+     - x_loop_pm, code_ratio and mismatch_yield rows.
+   * - F15
+     - Every Z- unit copying both halves takes the supply past 1 mA.
+     - serious
+     - Conveyor 2's Z- path runs at a quarter of the unit current into x4
+       mirrors.
+     - idd_code15 row.
+   * - F16
+     - Cascoded DDA tails lift the input range above the signal's low end
+       at ss_cold.
+     - serious
+     - The tails stay plain. The cascode mirror tree of the bias is not
+       built yet and stays on the pending list.
+     - thd row at both slow and cold corners; dda_transfer run.
+   * - F17
+     - The supply reaches the output at -21 to -27 dB.
+     - serious
+     - The path is the input stage: its mirror load and the input devices
+       saw a Vds that followed vdd. The mirror is cascoded on vbcp. Input
+       cascodes did not fit the headroom (design notes), so the remaining
+       path is recorded, not removed.
+     - psrr run outside CI, codes 1 and 15 at five corners.
+   * - F18
+     - The output offset reached 30 mV and changed sign with code and
+       corner.
+     - serious
+     - The input stage's systematic offset (mirror Vds) and the leakage of
+       off units' lvt PMOS cascodes. Cascoded mirror and standard PMOS
+       cascodes.
+     - offset run outside CI, every code at five corners.

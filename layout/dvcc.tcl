@@ -171,7 +171,7 @@ foreach bit $order j [lsearch -all $order *] {
     set xp [expr {$xn + 0.25}]
     mos pn$j nfet_01v8 3 3 1 $xn $ynm viagb 100
     mos pc$j nfet_01v8 2 0.5 1 [expr {$xn + 2.04}] $ync viagt 100
-    mos qc$j pfet_01v8_lvt 6 0.5 1 [expr {$xp + 1.79}] $ypc viagb 100
+    mos qc$j pfet_01v8 6 0.5 1 [expr {$xp + 1.79}] $ypc viagb 100
     mos qm$j pfet_01v8_lvt 12 2.5 1 $xp $ypm viagt 100
     if {$bit eq "D"} {
         dummy pn$j -1; dummy pc$j 1; dummy qc$j -1; dummy qm$j 1
@@ -238,7 +238,7 @@ foreach bit $order1 j [lsearch -all $order1 *] {
     set xn [expr {$x1 + $j * $pitch1}]
     mos nn$j nfet_01v8 1 4 1 $xn $ynm1 viagt 100
     mos nc$j nfet_01v8 0.5 0.5 1 [expr {$xn + 2.54}] $ync1 viagb 100
-    mos mc$j pfet_01v8_lvt 1.5 0.5 1 [expr {$xn + 1.79}] $ypc1 viagt 100
+    mos mc$j pfet_01v8 1.5 0.5 1 [expr {$xn + 1.79}] $ypc1 viagt 100
     mos mm$j pfet_01v8_lvt 3 2.5 1 $xn $ypm1 viagb 100
     if {$bit eq "D"} {
         dummy nn$j 1; dummy nc$j -1; dummy mc$j 1; dummy mm$j -1
@@ -386,13 +386,30 @@ foreach xterm {4.755 23.35 25.4 44.445} track {0 1 2 3} {
 rect m1 [expr {$xd - 0.3}] [expr {[ring i0 1] - 0.115}] [expr {$xd + 41.3}] [expr {$yr - 1.065 + 0.115}]
 hwire m1 [expr {$yr + 1.065}] [expr {$xd - 0.3}] [expr {$xd + 41.3}] 0.23
 
-# DDA loads, power-down switches, Z- mirror PMOS, hold switch and pseudo-resistor
-mos la pfet_01v8_lvt 6 1 4 [expr {$xd + 3.15}] [expr {$yl + 3.83}] viagb 100
-mos lb pfet_01v8_lvt 6 1 4 [expr {$xd + 9.45}] [expr {$yl + 3.83}] viagb 100
-foreach name {la lb} { foreach c {0 2 4} { strap $name $c -1 } }
-foreach c {1 3} { diode la $c 1; drop lb $c $r(1) }
+# DDA mirror load, cascodes abutted outside, pa and po on metal3 at ym
+# The row is placed so that every riser of cb, drain or gate, falls between the drain
+# drops of the input pairs above it.
+set ym [expr {$yl + 2.0}]
+foreach {name model l nf dx} {ca pfet_01v8 0.5 6 3.595 la pfet_01v8_lvt 1 4 9.685 \
+        lb pfet_01v8_lvt 1 4 15.985 cb pfet_01v8 0.5 6 22.075} {
+    mos $name $model 6 $l $nf [expr {$xd + $dx}] [expr {$yl + 3.83}] viagb 100
+}
+foreach name {la lb} {
+    foreach c {0 2 4} { strap $name $c -1 }
+    foreach c {1 3} { drop $name $c $ym }
+}
+foreach name {ca cb} track {0 1} side {-1 1} {
+    foreach c {0 2 4 6} { drop $name $c $ym }
+    foreach c {1 3 5} { drop $name $c $r($track) }
+    gateline $name $name 1
+    stub $name 1 [expr {$side * 2.03}] $r(2)
+}
+hwire m3 $ym [col ca 0] [col la 3]
+hwire m3 $ym [col lb 1] [col cb 6]
 gateline la lb 1
-stack 7.8 $r(0)
+stack [expr {[lindex $::dev(la) 0] + 0.65}] $r(0)
+
+# power-down switches, Z- mirror PMOS, hold switch and pseudo-resistor
 foreach name {pda pdg mmp} x {35.0 37.1 59.9} track {0 1 0} {
     mos $name pfet_01v8 1 0.15 1 $x [expr {$yl + 1.33}] viagb 100
     strap $name 0 -1
@@ -421,9 +438,10 @@ hwire m1 $yl $spine(vdd) 76.0 0.23
 rect nwell [expr {$xd - 0.4}] -0.3 76.0 7.95
 
 # bottom strip tracks
-hwire m3 $r(0) 7.8 [col pda 1]
+hwire m3 $r(0) [col ca 1] [col pda 1]
 hwire m3 $r(0) [col md 1] $xmd
-hwire m3 $r(1) [col lb 1] [expr {$mimx - 40.0}]
+hwire m3 $r(1) [col i1 1] [expr {$mimx - 40.0}]
+hwire m3 $r(2) $spine(vbcp) [expr {[lindex $::dev(cb) 0] + 2.03}]
 hwire m3 $r(2) [expr {[col pda 0] - 0.03}] [expr {[col mmp 0] - 0.03}]
 hwire m3 $r(3) [col mo1 1] [col mo4 1]
 foreach k {4 5 6 7} { hwire m3 $r($k) 4.2 [expr {$xd + 11.065 + 1.93 * 8 + 0.4}] }
@@ -450,7 +468,7 @@ foreach {net x} [array get spine] { vwire m2 $x -0.3 [expr {[ring nn0 1] + 0.3}]
 foreach y [list $yl $ys [expr {$ys1 + 5.8}] [expr {([ring qm0 1] + [ring mm0 -1]) / 2.0}]] { rail $spine(vdd) $y }
 foreach y [list [ring i0 1] [ring ta1 1] [expr {$ys + 5.8}] $ys1 [ring nn0 1]] { rail $spine(vss) $y }
 foreach y [list $a(1) $a1(0)] { via2 $spine(vbcn) $y }
-foreach y [list $b(1) $b1(0)] { via2 $spine(vbcp) $y }
+foreach y [list $b(1) $b1(0) $r(2)] { via2 $spine(vbcp) $y }
 
 # class-AB coupling capacitor, top plate gq on metal4 and bottom plate gn on metal3
 box values 0 0 0 0
