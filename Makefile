@@ -12,7 +12,7 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # typical AC sweep, codes 1 to 15
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/nippy_tune.toml ac --corner tt
 	@grep '^code ' build/signoff/nippy_tune.sim.ac/spec/ac/tt/run.log
 

@@ -6,7 +6,7 @@
 * lvt 8/0.5 so a tail keeps 0.2 V at y = 0.85 V, slow and cold, with only 4 um2 of gate on x
 XMA1 out y1 sa1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA2 a y2 sa2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 6 kOhm: about 180 uS a pair, at least half of it over +-310 mV (dda_transfer run), for
+* 6 kOhm: 160 to 210 uS a pair, at least half of it over +-275 mV (dda_transfer run), for
 * the wider c2 swing of R3 = R / sqrt 2
 XRA sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=16.2
 XMB1 a x sb1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

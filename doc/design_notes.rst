@@ -50,7 +50,7 @@ a zero, only raised the loop's unity gain and took the margin to 36 degrees.
 R1 and R3 are now equal at R / sqrt 2 (26.4 kOhm), which keeps R1 R3 C2 and
 so L, gives both loops the same gain and X pole, and lets both take the same
 1.25 pF on their gate lines. The c2 swing grows by sqrt 2, which the 6 kOhm
-degeneration covers (half Gm over +-310 mV in the dda_transfer run).
+degeneration covers (half Gm over at least +-275 mV in the dda_transfer run).
 
 Phase margin lower at code 15
 -----------------------------
@@ -157,6 +157,36 @@ attempts were run, each on the schematic with the ac bench at both corners:
 
 The third meets the band with about 8% in hand at each end, so the row is met
 and not out of reach.
+
+Supply budget
+-------------
+
+The branches below were measured at tt, code 15, input at vcm, from the drain
+currents of an operating point on the schematic conveyor (probe deck). They add
+up to 797 uA from vdd, and the supply row, which also counts the 10 uA of the
+ibias pin, reads 798 uA on the extracted conveyor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - uA
+   * - Input stages, two conveyors, 117 each
+     - 234
+   * - Output pairs' PMOS halves, 19 each
+     - 39
+   * - Z+ banks, 15 units of 9.6 uA, two conveyors
+     - 289
+   * - Conveyor 2's Z- path: NMOS copies into md (33), its x4 outputs (133),
+       PMOS copies into nd (39)
+     - 205
+   * - Bias cell and the rest
+     - 30
+   * - Total from vdd
+     - 797
+
+Every Z- unit copying both halves at full current would have drawn about 450 uA
+in that path, which would have taken the total past 1 mA.
 
 First cut
 =========

@@ -22,6 +22,7 @@ proc via1 {x y {wide 0}} {
 proc via2 {x y} { pad m2 $x $y 0.32 0.40; pad m3 $x $y 0.40 0.40; pad via2 $x $y 0.28 0.28 }
 proc via3 {x y} { pad m3 $x $y 0.50 0.50; pad m4 $x $y 0.40 0.40; pad via3 $x $y 0.32 0.32 }
 proc rail {x y} { via1 $x $y 1 }
+proc ringtie {x y1 y2} { vwire m2 $x $y1 $y2 0.4; rail $x $y1; rail $x $y2 }
 proc stack {x y {top 2} {wide 1}} {
     via1 $x $y $wide; via2 $x $y
     if {$top > 2} { via3 $x $y }
@@ -215,12 +216,8 @@ set xz [expr {$x0 + $last * $pitch + 3.5}]
 hwire m2 $zpn [col pc1 1] $xz
 hwire m2 $zpp [col qc1 1] $xz
 vwire m2 $xz $zpn $zpp 0.4
-vwire m2 [expr {$x0 + 2.04}] [ring pn0 -1] [ring pc0 1] 0.4
-rail [expr {$x0 + 2.04}] [ring pn0 -1]
-rail [expr {$x0 + 2.04}] [ring pc0 1]
-vwire m2 [expr {$x0 + 2.04}] [ring qc0 -1] [ring qm0 1] 0.4
-rail [expr {$x0 + 2.04}] [ring qc0 -1]
-rail [expr {$x0 + 2.04}] [ring qm0 1]
+ringtie [expr {$x0 + 2.04}] [ring pn0 -1] [ring pc0 1]
+ringtie [expr {$x0 + 2.04}] [ring qc0 -1] [ring qm0 1]
 set xg [expr {$x0 + ($last - 1) * $pitch}]
 stack [expr {$xg + 1.0}] [gate pn1 1]
 hwire m3 [gate pn1 1] [expr {$xg + 1.0}] [expr {$mimx - 40.0}]
@@ -262,12 +259,8 @@ hwire m1 [ring mc0 1] [expr {$x1 + 0.75}] [expr {$x1 + $last1 * $pitch1 + 2.75}]
 rect m1 $spine(vdd) [expr {[ring qm0 1] - 0.115}] [expr {$x1 + $last1 * $pitch1 + 2.0}] [expr {[ring mm0 -1] + 0.115}]
 hwire m2 $mdt [col nc1 1] $xmd
 hwire m2 $ndt [col mc1 1] $xnd
-vwire m2 [expr {$x1 + 2.54}] [ring nc0 -1] [ring nn0 1] 0.4
-rail [expr {$x1 + 2.54}] [ring nc0 -1]
-rail [expr {$x1 + 2.54}] [ring nn0 1]
-vwire m2 [expr {$x1 + 1.79}] [ring mm0 -1] [ring mc0 1] 0.4
-rail [expr {$x1 + 1.79}] [ring mm0 -1]
-rail [expr {$x1 + 1.79}] [ring mc0 1]
+ringtie [expr {$x1 + 2.54}] [ring nc0 -1] [ring nn0 1]
+ringtie [expr {$x1 + 1.79}] [ring mm0 -1] [ring mc0 1]
 set xg1 [expr {$x1 + ($last1 - 1) * $pitch1}]
 stack [expr {$xg1 + 1.2}] [gate nn1 -1]
 hwire m3 [gate nn1 -1] [expr {$xg1 + 1.2}] [expr {$mimx - 40.0}]
