@@ -1,4 +1,4 @@
-* digitally programmable floating impedance converter: L = R1 R3 C2 / N^2 between n1 and n2
+* digitally programmable floating impedance converter: L = 4 R1 R3 C2 / N^2 between n1 and n2
 * each conveyor's x and its sense xs are ports so a testbench can open the X loop in place
 .include dvcc.spice
 .subckt dpfic n1 n2 c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss

@@ -1,4 +1,4 @@
-* nippy-tune: second-order Butterworth low-pass, f0 = N x 97 kHz
+* nippy-tune: second-order Butterworth low-pass, f0 = N x 98 kHz at typical
 .include dpfic.spice
 .subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
 XBIAS ibias pd vcm out c2 vbtail gp vbq vbcn vbcp holdb pdb vdd vss bias

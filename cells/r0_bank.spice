@@ -34,7 +34,7 @@ Cwo out vss 60f
 
 * one unit and its switch
 .subckt r0_unit out vcm gate vdd vss
-* 55.2 kOhm, twice 0.707 R because the banks carry half the X current
+* 55.2 kOhm: Q = R0 N / (2 R) is 4% above 0.707, since the conveyors and the source lower it
 XR out mid vss sky130_fd_pr__res_high_po w=1 l=167.4
 * lvt 10/0.35: about 2% of a unit
 XMS mid gate vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
