@@ -116,7 +116,8 @@ After the mirror cascode the offset at ff_hot still ran from +32 mV at code 1
 to -21 mV at code 15, as a + b (15 - N) / N. The PMOS cascode of each off unit
 was an lvt device at Vsg = 0 and leaked about 75 nA into the output at fast and
 hot. Every PMOS cascode is now a standard pfet_01v8, and the offset stays within
--17.4 to +6 mV over codes and corners (offset run, schematic).
+-15.5 to +4.9 mV over codes and corners on the extracted conveyor (Runs outside
+CI).
 
 Wake bench read a railed ladder as settled
 ------------------------------------------

@@ -52,8 +52,9 @@ not drawn yet and are simulated from their schematics.
 | code0..code3 | cutoff code N = 1 to 15, CMOS levels, code0 the LSB |
 
 Code 0 is valid only with pd high. To change the code through 0, assert pd, write the code and
-release pd. With code 0 and pd low the output and c2 drift toward the supply while the macro
-still draws about 300 uA (the code0 run in Runs outside CI).
+release pd. With code 0 and pd low nothing holds the output and c2, which drift to levels that
+depend on the corner while the macro still draws about 290 uA (the code0 run in Runs outside
+CI).
 
 ## Results
 
