@@ -87,7 +87,7 @@ Lead that follows the lag
 rc was tried as a triode MOSFET whose gate sat one replica Vgs from vcm, so that
 its conductance followed a device gm. An NMOS needs vcm plus an lvt Vgs, 1.66 V
 at ss_cold, which a 1.62 V supply cannot give. A PMOS puts its gate near 0.15 V
-at ss_cold, where the replica's current sink fell into triode, and the lead grew
+at ss_cold, where the replica's current sink fell into triode, and the phase lead grew
 when cold instead of hot: the code ratio read -8.0% at ss_cold. rc stayed a
 res_high_po. A metal rc, for its 0.32%/K, does no better, because the corners
 move metal by 15% too and pair high resistance with cold: 148 ohm at ss_cold
