@@ -2,6 +2,8 @@ X-loop stability of one conveyor, loaded as conveyor 2 in the filter, codes 1 an
 .option num_threads=1
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/r0_bank.spice
+* for shunt_c0; the conveyor itself is the listed cell
+.include $ROOT/cells/nippy_tune.spice
 .param code=1
 
 * Both fixtures are the same conveyor, one with Middlebrook's voltage injection and one with
@@ -24,7 +26,7 @@ XCC gn 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Z- into the source side, Z+ into the output with C0, the load and the R0 bank
 Vin src 0 1.0
 Rs src n1 100
-XC0 0 n2 0 0 sky130_fd_pr__nfet_01v8 w=667 l=4 ad=193 as=193 pd=1334 ps=1334
+XC0 n2 0 shunt_c0
 Cl n2 0 2p
 XR0 n2 vcm code0 code1 code2 code3 vdd 0 r0_bank
 
