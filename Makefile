@@ -46,7 +46,7 @@ RECORD = out=build/$(1)/$(2)_$(3); mkdir -p $$out; \
 
 outside-ci:
 	@for corner in $(CORNERS); do \
-	  $(call RECORD,outside_ci,wake,$$corner,--at wake_code=15); \
+	  $(call RECORD,outside_ci,wake,$$corner,--at code=15); \
 	  $(call RECORD,outside_ci,dda_transfer,$$corner); \
 	  $(call RECORD,outside_ci,code0,$$corner); \
 	  $(call RECORD,outside_ci,psrr,$$corner); \

@@ -4,17 +4,14 @@ X-loop stability of one conveyor, loaded as conveyor 2 in the filter, codes 1 an
 .include $ROOT/cells/r0_bank.spice
 * for shunt_c0; the conveyor itself is the listed cell
 .include $ROOT/cells/nippy_tune.spice
-.param code=1
+.param code = 1
+.include $ROOT/benches/fixture.spice
 
-* Both fixtures are the same conveyor, one with Middlebrook's voltage injection and one with
+* Both copies are the same conveyor, one with Middlebrook's voltage injection and one with
 * the current injection, so both come out of one AC run.
-.subckt fixture vdd vcm code0 code1 code2 code3 vac=0 iac=0
-* ibias from the tile's PMOS mirror
-XMR ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMM ibm ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Iref ref 0 10u
-Rib ibm ibias 1
-Vpd pd 0 0
+.subckt conveyor_copy vdd vcm pd code0 code1 code2 code3 vac=0 iac=0
+* each copy has its own 10 uA from the tile's mirror
+XIB ibias vdd tile_ibias
 XBIAS ibias pd vcm n2 vcm vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
 
 * y1 = c2 and y2 = vcm, held at vcm; X resistor and gate-line capacitor as in the filter
@@ -33,21 +30,13 @@ XR0 n2 vcm code0 code1 code2 code3 vdd 0 r0_bank
 * probes
 Vi xs x dc 0 ac {vac}
 Ii 0 x dc 0 ac {iac}
-.ends fixture
+.ends conveyor_copy
 
-Vdd vdd 0 {vdd}
-Vcm vcm 0 1.0
-Vc0 cs0 0 {vdd*(code-2*floor(code/2))}
-Vc1 cs1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 cs2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc3 cs3 0 {vdd*floor(code/8)}
-Rc0 cs0 code0 1k
-Rc1 cs1 code1 1k
-Rc2 cs2 code2 1k
-Rc3 cs3 code3 1k
+* the fixture's ibias pin is left open, since each copy has its own mirror
+Vpd pd_drive 0 dc 0
 
-XV vdd vcm code0 code1 code2 code3 fixture vac=1
-XI vdd vcm code0 code1 code2 code3 fixture iac=1
+XV vdd vcm pd code0 code1 code2 code3 conveyor_copy vac=1
+XI vdd vcm pd code0 code1 code2 code3 conveyor_copy iac=1
 
 .control
 save v(xv.x) v(xv.xs) i(v.xi.vi)

@@ -1,30 +1,18 @@
 nippy_tune conveyor 2 output halves against the input, 600 mVpp at 20 kHz and at DC, code 4
 
+.param code = 4
 .include $ROOT/cells/nippy_tune.spice
+.include $ROOT/benches/fixture.spice
 .option num_threads=1
-
-* supplies and references
-Vdd vdd 0 {vdd}
-Vcm vcm 0 1.0
 
 * 300 mV sine around vcm through the 100 ohm source, output load
 Vin src 0 dc 1.0 sin(1.0 0.3 20k)
 Rsrc src in 100
 Cload out 0 2p
 
-* bias mirror, 10 uA into ibias
-Iref ref 0 10u
-XMref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMout ibias ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vpd pd_drive 0 dc 0
 
-* power-down low, code 4
-Vpd pd 0 dc 0
-Vcode0 code0 0 dc 0
-Vcode1 code1 0 dc 0
-Vcode2 code2 0 dc {vdd}
-Vcode3 code3 0 dc 0
-
-xdut vdd 0 in out vcm ibias pd code0 code1 code2 code3 nippy_tune
+xdut vdd_dut 0 in out vcm ibias pd code0 code1 code2 code3 nippy_tune
 
 .control
 set num_threads=1

@@ -1,24 +1,21 @@
 X-loop stability of both conveyors, opened in place at codes 1 and 15
 .option num_threads=1
 .include $ROOT/cells/nippy_tune.spice
-.param code=1
+.param code = 1
+.include $ROOT/benches/fixture.spice
 
 * The loop is opened between each conveyor's x and its sense xs, with Middlebrook's
-* voltage and current injection. The four fixtures are identical but for which probe is
+* voltage and current injection. The four copies are identical but for which probe is
 * driven, so both injections of both loops come out of one AC run.
-.subckt fixture vdd vcm code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
+.subckt filter_copy vdd vcm pd code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
 Vin src 0 1.0
 Rs src in 100
 Cl out 0 2p
 
-* ibias from the tile's PMOS mirror
-XMR ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMM ibm ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Iref ref 0 10u
-Rib ibm ibias 1
+* each copy has its own 10 uA from the tile's mirror
+XIB ibias vdd tile_ibias
 
 * filter, as nippy_tune, with the X sense lines brought out
-Vpd pd 0 0
 XBIAS ibias pd vcm out c2 vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
 XL in out c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd 0 dpfic
 XR0 out vcm code0 code1 code2 code3 vdd 0 r0_bank
@@ -29,23 +26,15 @@ Vi1 x1s x1 dc 0 ac {vac1}
 Ii1 0 x1 dc 0 ac {iac1}
 Vi2 x2s x2 dc 0 ac {vac2}
 Ii2 0 x2 dc 0 ac {iac2}
-.ends fixture
+.ends filter_copy
 
-Vdd vdd 0 {vdd}
-Vcm vcm 0 1.0
-Vc0 cs0 0 {vdd*(code-2*floor(code/2))}
-Vc1 cs1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 cs2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc3 cs3 0 {vdd*floor(code/8)}
-Rc0 cs0 code0 1k
-Rc1 cs1 code1 1k
-Rc2 cs2 code2 1k
-Rc3 cs3 code3 1k
+* the fixture's ibias pin is left open, since each copy has its own mirror
+Vpd pd_drive 0 dc 0
 
-XV1 vdd vcm code0 code1 code2 code3 fixture vac1=1
-XI1 vdd vcm code0 code1 code2 code3 fixture iac1=1
-XV2 vdd vcm code0 code1 code2 code3 fixture vac2=1
-XI2 vdd vcm code0 code1 code2 code3 fixture iac2=1
+XV1 vdd vcm pd code0 code1 code2 code3 filter_copy vac1=1
+XI1 vdd vcm pd code0 code1 code2 code3 filter_copy iac1=1
+XV2 vdd vcm pd code0 code1 code2 code3 filter_copy vac2=1
+XI2 vdd vcm pd code0 code1 code2 code3 filter_copy iac2=1
 
 .control
 save v(xv1.x1) v(xv1.x1s) i(v.xi1.vi1) v(xv2.x2) v(xv2.x2s) i(v.xi2.vi2)

@@ -278,7 +278,7 @@ one side, which follows vdd, and at the X driver's gate level on the other.
 Wake from the parked state at code 15
 -------------------------------------
 
-``make outside-ci`` runs the wake bench at code 15 (``--at wake_code=15``).
+``make outside-ci`` runs the wake bench at code 15 (``--at code=15``).
 The input is held 200 mV above vcm, pd falls at 20 us, and the ladder starts
 from the parked state, out and c2 at vcm. With conveyor 2's outputs swapped
 the element would be a negative inductor and the output would run to a rail,

@@ -53,6 +53,7 @@ def simulate(tmp_path, bench, deck):
     (project / "signoff" / LIMITS.name).write_text(LIMITS.read_text())
     (project / "signoff" / "standin.toml").write_text(CONFIG.format(bench=bench))
     (project / "benches" / f"{bench}.spice").write_text(deck)
+    (project / "benches" / "fixture.spice").write_text((BENCHES / "fixture.spice").read_text())
 
     command = ["signoff", "sim", "signoff/standin.toml", bench, "--corner", "tt", "--samples", "0", "-j", "1", "--out", "out"]
     done = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=120)
@@ -255,21 +256,21 @@ C{k}s x{k}s 0 {self.csense}
 
 def fixture(loop1, loop2):
     return f"""\
-.subckt fixture vdd vcm code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
+.subckt filter_copy vdd vcm pd code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
 {loop1.spice(1)}{loop2.spice(2)}
 * probes
 Vi1 x1s x1 dc 0 ac {{vac1}}
 Ii1 0 x1 dc 0 ac {{iac1}}
 Vi2 x2s x2 dc 0 ac {{vac2}}
 Ii2 0 x2 dc 0 ac {{iac2}}
-.ends fixture
+.ends filter_copy
 """
 
 
 def xloop_deck(loop1, loop2):
     deck = (BENCHES / "xloop.spice").read_text()
     deck, includes = re.subn(r"^\.include \$ROOT/cells/nippy_tune\.spice\n", "", deck, flags=re.M)
-    deck, blocks = re.subn(r"^\.subckt fixture .*?^\.ends fixture\n", lambda _: fixture(loop1, loop2), deck, flags=re.M | re.S)
+    deck, blocks = re.subn(r"^\.subckt filter_copy .*?^\.ends filter_copy\n", lambda _: fixture(loop1, loop2), deck, flags=re.M | re.S)
     assert (includes, blocks) == (1, 1)
     return deck
 

@@ -1,0 +1,27 @@
+* tile fixture: supply, vcm, ibias, code and pd pins
+* Each deck sets .param code, drives pd_drive and src, and places the macro.
+
+.subckt tile_ibias ibias vdd
+Iref ref 0 10u
+XMR ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMM ibias ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends tile_ibias
+
+* supplies, metered at the macro
+Vdd vdd 0 {vdd}
+Vidd vdd vdd_dut 0
+Vcm vcm 0 1.0
+XIB mirror vdd tile_ibias
+Vibias mirror ibias 0
+
+* pins through 1 kOhm
+* The code drives are logic on the same vdd, so a high pin carries the supply's ripple.
+Rpd pd_drive pd 1k
+Ecode0 code0_drive 0 vdd 0 {code - 2*floor(code/2)}
+Ecode1 code1_drive 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
+Ecode2 code2_drive 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
+Ecode3 code3_drive 0 vdd 0 {floor(code/8)}
+Rcode0 code0_drive code0 1k
+Rcode1 code1_drive code1 1k
+Rcode2 code2_drive code2 1k
+Rcode3 code3_drive code3 1k
