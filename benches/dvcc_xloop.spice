@@ -2,7 +2,7 @@ X-loop stability of one conveyor, loaded as conveyor 2 in the filter, codes 1 an
 .option num_threads=1
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/r0_bank.spice
-* for shunt_c0; the conveyor itself is the listed cell
+* for the ladder's passives; the conveyor itself is the listed cell
 .include $ROOT/cells/nippy_tune.spice
 .param code = 1
 .include $ROOT/benches/fixture.spice
@@ -17,8 +17,8 @@ XBIAS ibias pd vcm n2 vcm vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
 * y1 = c2 and y2 = vcm, held at vcm; X resistor and gate-line capacitor as in the filter
 XC y1 vcm x xs gn n2 n1 vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd 0 dvcc
 Vy y1 vcm 0
-XRX x vcm 0 sky130_fd_pr__res_high_po w=1 l=80.54
-XCC gn 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XRX x vcm 0 x_resistor
+XCC gn 0 gate_line_cap
 
 * Z- into the source side, Z+ into the output with C0, the load and the R0 bank
 Vin src 0 1.0

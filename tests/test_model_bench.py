@@ -1,0 +1,121 @@
+"""The model bench's readers and its parameters from block figures, on known answers."""
+
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import bench  # noqa: E402
+
+R_LOAD = 29.0e3
+R_X = 100.0
+BETA = 0.998
+BETA_LAG_DEG = -2.6
+ALPHA = 0.502
+ALPHA_LEAD_DEG = 0.55
+WEIGHTS = (1.0, 2.0, 4.0, 8.0)
+
+
+def block_figures(weights=WEIGHTS, alpha=ALPHA, beta=BETA):
+    """Figures as benches/model_conveyor.spice prints them, for an ideal bank of given weights."""
+    figures = {}
+
+    def put(code, name, band, value):
+        figures[f"code{code}_{name}_{band}_re"] = value.real
+        figures[f"code{code}_{name}_{band}_im"] = value.imag
+
+    for code in (1, 2, 4, 8, 15):
+        gain = alpha * sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        for band, lag, lead in (("low", 0.0, 0.0), ("high", BETA_LAG_DEG, ALPHA_LEAD_DEG)):
+            put(code, "beta_y1", band, beta * R_LOAD / (R_LOAD + R_X) * cmath.rect(1, math.radians(lag)))
+            put(code, "beta_y2", band, beta * R_LOAD / (R_LOAD + R_X) * cmath.rect(1, math.radians(lag)))
+            put(code, "alpha_zp", band, gain * cmath.rect(1, math.radians(lead)))
+            put(code, "alpha_zn", band, 0.9 * gain * cmath.rect(1, math.radians(-2 * lead)))
+            put(code, "r_load", band, complex(R_LOAD, 0))
+            put(code, "r_out", band, complex(R_X, 0))
+            put(code, "y_zp", band, complex(code * 6.8e-8, 2 * math.pi * 1.5e6 * 120e-15))
+            put(code, "y_zn", band, complex(code * 1.6e-6, 2 * math.pi * 1.5e6 * 80e-15))
+            put(code, "y_y1", band, complex(0, 2 * math.pi * 1.5e6 * 30e-15))
+            put(code, "y_y2", band, complex(0, 2 * math.pi * 1.5e6 * 20e-15))
+    return figures
+
+
+# readers
+
+def test_figures_are_read_and_other_lines_skipped():
+    log = "Circuit: x\nc2_f = 4.514466e-11\n f3db                =  1.300996e+06\nrc_ohm = 3.398192e+02\n"
+    assert bench.read_figures(log, "deck") == {"c2_f": 4.514466e-11, "f3db": 1.300996e6, "rc_ohm": 339.8192}
+
+
+@pytest.mark.parametrize("line", ["rc_ohm = abc", "rc_ohm = nan", "rc_ohm = inf"])
+def test_garbled_figure_fails(line):
+    with pytest.raises(bench.BenchError):
+        bench.read_figures(f"c2_f = 1e-11\n{line}\n", "deck")
+
+
+def test_spectrum_is_squared(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency       onoise_spectrum\n 1.0e+02  2.0e-10 \n 1.0e+03  1.0e-10 \n")
+    freq, density = bench.read_spectrum(path)
+    assert freq == [100.0, 1000.0]
+    assert density == pytest.approx([4e-20, 1e-20], rel=1e-12)
+
+
+def test_missing_or_garbled_spectrum_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_spectrum(tmp_path / "absent.txt")
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency       onoise_spectrum\n 1.0e+02  x \n")
+    with pytest.raises(bench.BenchError):
+        bench.read_spectrum(path)
+    path.write_text(" frequency       onoise_spectrum\n 1.0e+02  1e-10 \n")
+    with pytest.raises(bench.BenchError):
+        bench.read_spectrum(path)
+
+
+# parameters
+
+def test_conveyor_parameters_known_answer():
+    tree, r_load = bench.conveyor_params(block_figures(), ("zp", "zn"))
+    assert r_load == pytest.approx(R_LOAD)
+    assert tree["r_x_ohm"] == pytest.approx(R_X)
+
+    # the loaded gain is turned back into the open-circuit one
+    assert tree["beta_y1"]["dc"] == pytest.approx(BETA, rel=1e-12)
+    assert tree["beta_y1"]["phase_deg"] == pytest.approx(BETA_LAG_DEG, abs=1e-9)
+    assert tree["alpha_zp"]["dc"] == pytest.approx(ALPHA, rel=1e-12)
+    assert tree["alpha_zp"]["phase_deg"] == pytest.approx(ALPHA_LEAD_DEG, abs=1e-9)
+    assert tree["alpha_zn"]["dc"] == pytest.approx(0.9 * ALPHA, rel=1e-12)
+    assert tree["alpha_zn"]["phase_deg"] == pytest.approx(-2 * ALPHA_LEAD_DEG, abs=1e-9)
+    assert tree["weights_zp"] == pytest.approx(list(WEIGHTS), rel=1e-12)
+    assert tree["g_zp_s"] == pytest.approx([6.8e-8, 15 * 6.8e-8])
+    assert tree["g_zn_s"] == pytest.approx([1.6e-6, 15 * 1.6e-6])
+    assert tree["c_zp_f"] == pytest.approx(120e-15)
+    assert tree["c_zn_f"] == pytest.approx(80e-15)
+    assert tree["c_y1_f"] == pytest.approx(30e-15)
+    assert tree["c_y2_f"] == pytest.approx(20e-15)
+
+
+def test_factor_of_two_moves_the_right_parameter():
+    base, _ = bench.conveyor_params(block_figures(), ("zp",))
+    alpha, _ = bench.conveyor_params(block_figures(alpha=2 * ALPHA), ("zp",))
+    beta, _ = bench.conveyor_params(block_figures(beta=2 * BETA), ("zp",))
+    weight, _ = bench.conveyor_params(block_figures(weights=(1.0, 2.0, 4.0, 16.0)), ("zp",))
+    assert alpha["alpha_zp"]["dc"] == pytest.approx(2 * base["alpha_zp"]["dc"])
+    assert alpha["weights_zp"] == pytest.approx(base["weights_zp"])
+    assert beta["beta_y1"]["dc"] == pytest.approx(2 * base["beta_y1"]["dc"])
+    assert beta["alpha_zp"]["dc"] == pytest.approx(base["alpha_zp"]["dc"])
+    assert weight["weights_zp"] == pytest.approx([1.0, 2.0, 4.0, 16.0])
+    assert weight["alpha_zp"]["dc"] == pytest.approx(base["alpha_zp"]["dc"])
+
+
+def test_missing_block_figure_fails():
+    figures = block_figures()
+    del figures["code8_alpha_zp_low_im"]
+    with pytest.raises(bench.BenchError, match="code8_alpha_zp_low_im"):
+        bench.conveyor_params(figures, ("zp",))
