@@ -1,6 +1,7 @@
 Conveyor parameters for the model, loaded as in the filter, codes 1 2 4 8 15
 
 .param code = 15
+.include $ROOT/cells/nippy_tune.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
 

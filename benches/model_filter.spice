@@ -1,6 +1,7 @@
 nippy_tune at code 15 for the model: cutoff, Q and output noise on transistors
 
 .param code = 15
+.include $ROOT/cells/nippy_tune.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
 * KLU gives wrong .noise results, so this bench keeps the Sparse solver

@@ -1,6 +1,7 @@
 Conveyor output noise for the model, code 15, Z currents into vcm
 
 .param code = 15
+.include $ROOT/cells/nippy_tune.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
 * KLU gives wrong .noise results, so this bench keeps the Sparse solver

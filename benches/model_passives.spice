@@ -1,6 +1,7 @@
 Ladder passives for the model: C2 with rc, C0, the R0 bank at codes 1 and 15
 
 .param code = 1
+.include $ROOT/cells/nippy_tune.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
 

@@ -1,9 +1,9 @@
-* digitally programmable floating impedance converter: L = 4 R1 R3 C2 / N^2 between n1 and n2
-* each conveyor's x and its sense xs are ports so a testbench can open the X loop in place
+* floating inductor L = 4 R1 R3 C2 / N^2 between n1 and n2
 .include dvcc.spice
 .subckt dpfic n1 n2 c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss
 
 * conveyor 1 turns the inductor voltage into a current into C2
+* Each conveyor's x and its sense xs are separate pins, so a testbench can open the loop.
 * its Z- bank is unused, so its code pins are held low and zn sits on vcm
 XC1 n1 n2 x1 x1s gn1 c2 vcm vcm code0 code1 code2 code3 vss vss vss vss vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss dvcc
 XR1 x1 vcm vss x_resistor

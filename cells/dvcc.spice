@@ -1,6 +1,4 @@
-* differential voltage current conveyor: x - vcm = y1 - y2, Z+ = N i(x) / 2, Z- = -N i(x) / 2
-* xs is the input stage's sense of x, tied to x at the level above
-* gn, the X driver's gate line, is a port for its compensation capacitor
+* differential voltage current conveyor, x - vcm = y1 - y2 and Z+ = -Z- = N i(x) / 2
 .include dda.spice
 .include class_ab.spice
 .include csn.spice

@@ -1,4 +1,4 @@
-* nippy-tune: second-order Butterworth low-pass, f0 = N x 98 kHz at typical
+* nippy-tune, second-order Butterworth low-pass
 .include dpfic.spice
 .subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
 XBIAS ibias pd vcm out c2 vbtail gp vbq vbcn vbcp holdb pdb vdd vss bias
@@ -12,9 +12,9 @@ Cwb gp vss 100f
 Cwt vbtail vss 100f
 .ends nippy_tune
 
-* shunt C0, 20.2 pF of gate with the 2 pF load beside it
-* nfet gates in inversion: 0.6% over the corners where a MIM moves 13%, and about 1% over
-* the output swing; L = 4 keeps the channel's own phase under 0.2 degrees at 2 MHz
+* shunt C0, 20.2 pF of nfet gate with the 2 pF load beside it
+* Gates in inversion hold their value over the corners far better than a MIM. L = 4 keeps
+* the channel's own phase small at 2 MHz.
 .subckt shunt_c0 out vss
 XC00 vss out vss vss sky130_fd_pr__nfet_01v8 w=66.7 l=4 ad=19.3 as=19.3 pd=133.98 ps=133.98
 XC01 vss out vss vss sky130_fd_pr__nfet_01v8 w=66.7 l=4 ad=19.3 as=19.3 pd=133.98 ps=133.98

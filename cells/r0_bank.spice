@@ -1,8 +1,8 @@
-* termination R0 = 55.2 kOhm / N: unit resistors switched at the vcm end
+* termination R0 = 55.2 kOhm / N, switched at the vcm end
 .subckt r0_bank out vcm code0 code1 code2 code3 vdd vss
 
-* code inverters; the switches are PMOS, on with the gate low
-* L = 1 because the static inverters' leakage, at L = 0.15, was 1 uA of the 2 uA power-down limit
+* code inverters for the PMOS switches
+* L = 1 against the static leakage in power-down at fast and hot.
 XMI0 cb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMJ0 cb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI1 cb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -52,7 +52,10 @@ def simulate(deck_name, env, parents):
     folder = Path(env["SIGNOFF_DIR"]) / deck_name
     folder.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches" / f"{deck_name}.spice").read_text().splitlines()
-    body = "\n".join(deck[1:]).replace("$ROOT", str(ROOT))
+
+    # The deck's own cell includes would bring the schematic conveyor back, as in signoff's decks.
+    body = [line for line in deck[1:] if not line.startswith(".include $ROOT/cells/")]
+    body = "\n".join(body).replace("$ROOT", str(ROOT))
     text = (f"{deck[0]}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
             f".include {parents}\n{body}\n")
     (folder / "run.sp").write_text(text)
