@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-png signoff pending outside-ci crossings clean
+.PHONY: setup sim test pytest layout layout-png signoff pending results outside-ci crossings model-codes model-histogram clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -36,6 +36,10 @@ pending:
 
 test: pytest signoff pending
 
+# README's results and doc/results_table.rst, from the tables that the signoff step left
+results:
+	$(PYTHON) doc/results_table.py $$(git rev-parse --short HEAD) build/signoff/nippy_tune/spec/table.md
+
 # runs kept outside CI, recorded in doc/outside_ci.rst
 # signoff sim exits 1 where a row is missed, so each run's status is printed, not stopped on
 CORNERS := tt ss_cold ff_hot ss_cold_rclow ss_hot
@@ -63,6 +67,22 @@ crossings:
 	  for corner in $(CROSSINGS); do \
 	    $(call RECORD,crossings,$$bench,$$corner); \
 	  done; \
+	done
+
+# the model's f0 and Q for every code at the five corners, doc/model_codes.rst
+model-codes: layout
+	@for corner in $(CORNERS); do $(call RECORD,outside_ci,model,$$corner); done
+	$(PYTHON) -m model.codes $$(git rev-parse --short HEAD) $(foreach corner,$(CORNERS),build/outside_ci/model_$(corner)/spec/model/$(corner)/command.log) > doc/model_codes.rst
+
+# code-ratio histogram from the banks' unit mismatch at both slow and cold corners
+HISTOGRAM_SAMPLES := 60
+model-histogram: layout
+	@for corner in ss_cold ss_cold_rclow; do \
+	  $(call RECORD,outside_ci,model,$$corner); \
+	  $(call RECORD,outside_ci,model_conveyor,$$corner,--samples $(HISTOGRAM_SAMPLES) -j 4); \
+	  $(PYTHON) -m model.histogram build/outside_ci/model_conveyor_$$corner/spec/model_conveyor \
+	    build/outside_ci/model_$$corner/spec/model/$$corner/params.json doc/ratio_histogram_$$corner.png \
+	    | tee build/outside_ci/histogram_$$corner.log || exit 1; \
 	done
 
 clean:

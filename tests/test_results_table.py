@@ -1,0 +1,49 @@
+"""The results tables made from signoff's spec/table.md."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+results_table = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(results_table)
+
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Cutoff at code 1 | at least 75, at most 133 | 82.126 | kHz | ff_hot | 82.126 | 120.4 | met on the schematic |
+| Worst \\|f0(N)/(N f0(1)) - 1\\| | at most 5 | 3.4736 | % | ss_hot | 0.42939 | 3.4736 | met on the schematic |
+| Model against transistors, f0 at code 15 | at most 3 |  | % |  |  |  | not measured |
+"""
+
+
+def test_table_known_answer(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    rows = results_table.read_table(path)
+    assert [row["Row"] for row in rows][1] == "Worst |f0(N)/(N f0(1)) - 1|"
+    block = results_table.markdown("abc1234", rows)
+    assert "| Cutoff at code 1 | at least 75, at most 133 kHz | 82.126 kHz | ff_hot | met on the schematic | extracted conveyor |" in block
+    assert "Worst \\|f0(N)/(N f0(1)) - 1\\|" in block
+    assert "| not measured |" in block
+    assert "model against extracted conveyor" in block
+    assert "commit abc1234" in block
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.replace("| Row | Limit", "| Name | Limit"))
+    with pytest.raises(ValueError):
+        results_table.read_table(path)
+    path.write_text(TABLE.splitlines()[0] + "\n")
+    with pytest.raises(ValueError):
+        results_table.read_table(path)
+
+
+def test_readme_markers_must_be_there():
+    with pytest.raises(ValueError):
+        results_table.rewrite_readme("no markers here", "block")
+    text = f"head\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n"
+    assert results_table.rewrite_readme(text, "new") == "head\nnew\ntail\n"
