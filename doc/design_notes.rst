@@ -7,6 +7,47 @@ with its cause and the fix that went in. Figures are from ``signoff sim`` on the
 schematic at the corner named, unless a note names another run. Runs marked as
 probe decks were scratch decks that printed operating points and were not kept.
 
+Model, bias tree and datasheet
+==============================
+
+These notes come from the work that added the error model and its block runs,
+the cascode bias tree, the wake-up characterization and the datasheet.
+
+Model read 0.9% high at code 15
+-------------------------------
+
+The first model bench put f0 at code 15 0.76 to 1.21% above the transistors at
+the five corners, while code 1 agreed within 0.1%. An error that grows with
+frequency is a phase the model misses, and two were missing. The conveyor block
+ran without the 10 fF wire estimate that cells/dpfic.spice puts on each x node,
+whose current the banks copy as a lead, and the R0 bank's own capacitance
+(0.22 pF at ss_cold) loaded out beside C0 unseen. The block now carries the x
+wire estimate, and the model takes the bank's capacitance, the Y pins' input
+capacitance and the wire estimates on n1, n2 and c2 as node capacitances. The
+error at tt fell from 0.90 to 0.40% (``signoff sim signoff/nippy_tune.toml
+model --corner tt``).
+
+Block decks that printed nothing
+--------------------------------
+
+``ac lin 2 1k 1.5meg`` gave ngspice one point, not two, so every figure read
+at index 1 failed. Each frequency is now its own ``ac lin 1`` run. A string
+test in a control block (``if $band = low``) was never true, so both passes
+ran at 1.5 MHz. The loop now counts, and sets the band's name with ``set``. A
+``.noise`` run needs an input source with an AC value, and a ``save`` list
+ahead of it drops the noise vectors, so the filter deck runs its noise before
+it saves anything. The model bench treats any ngspice error line, a non-zero
+exit or a figure that was not printed as a failed run.
+
+Moved from the cell files
+-------------------------
+
+The cell files now carry sizes and hazards only. The histories that lived there
+are in the notes below (Output offset and supply rejection, Leakage of the off
+units, Quasi-floating gate settled away from its bias), apart from one: the R0
+bank's code inverters at L = 0.15 leaked 1 uA of the 2 uA power-down limit at
+ff_hot, hence L = 1.
+
 Class-AB conveyor at five corners
 =================================
 
