@@ -43,10 +43,9 @@ Moved from the cell files
 -------------------------
 
 The cell files now carry sizes and hazards only. The histories that lived there
-are in the notes below (Output offset and supply rejection, Leakage of the off
-units, Quasi-floating gate settled away from its bias), apart from one: the R0
-bank's code inverters at L = 0.15 leaked 1 uA of the 2 uA power-down limit at
-ff_hot, hence L = 1.
+are in the notes below: Output offset and supply rejection, Leakage of the off
+units, Quasi-floating gate settled away from its bias, and Power-down leakage of
+the code inverters.
 
 Class-AB conveyor at five corners
 =================================
