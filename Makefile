@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-png signoff pending results outside-ci crossings model-codes model-histogram clean
+.PHONY: setup sim test pytest layout layout-png signoff pending results outside-ci crossings model-codes model-histogram bias-lines datasheet-plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -56,11 +56,26 @@ outside-ci:
 	  $(call RECORD,outside_ci,psrr,$$corner); \
 	  $(call RECORD,outside_ci,offset,$$corner); \
 	  $(call RECORD,outside_ci,dc_range,$$corner); \
+	  $(call RECORD,outside_ci,supply_codes,$$corner); \
 	done
 	@for corner in ss_cold ss_hot; do \
 	  $(call RECORD,outside_ci,tran,$$corner,--at tone=0.3); \
 	  $(call RECORD,outside_ci,xcurrent,$$corner,--schematic); \
 	done
+	@for corner in tt ss_hot; do \
+	  $(call RECORD,outside_ci,step,$$corner); \
+	done
+	@$(call RECORD,outside_ci,response,tt)
+
+# the bias cell's lines over the supply range and their start-up, at the five corners
+bias-lines:
+	@for corner in $(CORNERS); do $(call RECORD,bias_lines,bias_lines,$$corner); done
+
+# doc/response.png, doc/step.png and doc/f0_error.png, from make outside-ci and make signoff
+datasheet-plots:
+	$(PYTHON) doc/plots/response_plot.py build/outside_ci/response_tt
+	$(PYTHON) doc/plots/step_plot.py build/outside_ci/step_tt
+	$(PYTHON) doc/plots/f0_error_plot.py build/signoff/nippy_tune
 
 crossings:
 	@for bench in ac xloop wake tran dda_transfer; do \

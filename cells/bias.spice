@@ -1,40 +1,68 @@
-* bias tree and power-down
-* pd high opens ibias, takes every mirror gate to its off rail and parks out and c2 at vcm
+* cascode bias tree, power-down and park switches
 .subckt bias ibias pd vcm out c2 vbtail gp vbq vbcn vbcp holdb pdb vdd vss
 
 * power-down inverter
+* L = 1 for leakage at fast and hot
 XMI pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMJ pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reference: ibias through its series switch into the 10 uA diode
-* the reference gate is vbtail itself; each DDA tail is three of this device (24/2)
+* reference: ibias through its series switch into a wide-swing cascode diode
+* The cascodes of the NMOS legs are copies of a DDA input device with the gate on vcm, so
+* every mirror drain sits where the tails' own drains do and the tails copy 3 x 10 uA.
+* minimum length, wide enough for 10 uA with pdb at 1.62 V
 XMS ibias pdb vbtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR vbtail vbtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 7.8/2 for a third of a tail, since the drawn tails are 6 um fingers, which carry less
+* current per um than one wide device
+XMR rd vbtail vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=2 ad=2.26 as=2.26 pd=16.18 ps=16.18
+* 2.67/0.5, a third of an 8/0.5 input device at the same current density
+XMRC vbtail vcm rd vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=0.5 ad=0.77 as=0.77 pd=5.92 ps=5.92
 
-* gp line: the DC level of every PMOS copy, 10 uA in the unit's own size
-XMGN gp vbtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMGP gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* gp line: the DC level of every PMOS copy
+* 10 uA into a diode of the unit's own size, under the units' own cascode on vbcp, so its
+* source-drain voltage is the copies'
+* the reference's own size, 10 uA
+XMGN gs vbtail vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=2 ad=2.26 as=2.26 pd=16.18 ps=16.18
+* the reference's cascode
+XMGNC gp vcm gs vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=0.5 ad=0.77 as=0.77 pd=5.92 ps=5.92
+* lvt 12/2.5 and 6/0.5, as a Z unit
+XMGP gd gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMGPC gp vbcp gd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * vbq line: gate of the pseudo-resistors, a diode from gp at 100 nA
+* The sink is left plain because vbq sits within a few mV of vss at slow and cold.
+* long and narrow for 100 nA
 XMQD vbq vbq gp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQS vbq vbtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS cascode gate: the cascode's own Vgs plus 0.3 V across a resistor
-XMCP vbcn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 10 uA copy of gp with the units' cascode
+XMCP cd gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCPC vbcn vbcp cd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the units' NMOS cascode
 XMCN vbcn vbcn rn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 29 kOhm for 0.3 V
 XRN rn vss vss sky130_fd_pr__res_high_po w=1 l=90
 
 * PMOS cascode gate: vdd less 0.3 V less the cascode's own Vsg
-XMKN vbcp vbtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The sink is left plain because vbcp sits about 0.1 V above vss at slow and cold.
+* the reference's own size, 10 uA
+XMKN vbcp vbtail vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=2 ad=2.26 as=2.26 pd=16.18 ps=16.18
+* the units' PMOS cascode
 XMKP vbcp vbcp rp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 29 kOhm for 0.3 V
 XRP vdd rp vss sky130_fd_pr__res_high_po w=1 l=90
 
 * hold line for the quasi-floating gates, active low
 * low in power-down and for a few us after pd falls, while 1 uA from the reference
 * discharges hd, so the gates are released only once gp has settled
+* switches at minimum length
 XMHP hd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHN hd pdb hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN hd pdb hc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/0.8, the input device's current density at 1 uA
+XMHC hc vcm hs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.8/2 for 1 uA
 XMHS hs vbtail vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* 5 pF, so hd falls about 0.2 V a us
 XCH hd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * L = 1 against shoot-through while hd ramps
 XMH3 holdb hd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -45,6 +73,7 @@ XCBN vbcn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCBP vdd vbcp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * off rails in power-down
+* minimum length, off while active
 XMO1 vbtail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO2 gp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO4 vbcn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
