@@ -48,28 +48,32 @@ RECORD = out=build/$(1)/$(2)_$(3); mkdir -p $$out; \
 	$(SIGNOFF) sim runs/$(1).toml $(2) --corner $(3) --out $$out $(4) > $$out.log; status=$$?; \
 	head -1 $$out.log; grep 'missed\|not measured' $$out.log; echo "  exit $$status"
 
-outside-ci:
-	@for corner in $(CORNERS); do \
-	  $(call RECORD,outside_ci,wake,$$corner,--at code=15); \
-	  $(call RECORD,outside_ci,dda_transfer,$$corner); \
-	  $(call RECORD,outside_ci,code0,$$corner); \
-	  $(call RECORD,outside_ci,psrr,$$corner); \
-	  $(call RECORD,outside_ci,offset,$$corner); \
-	  $(call RECORD,outside_ci,dc_range,$$corner); \
-	  $(call RECORD,outside_ci,supply_codes,$$corner); \
-	done
+# one target a corner, so that make -j5 outside-ci runs the corners side by side
+outside-ci: $(addprefix outside-ci-,$(CORNERS)) outside-ci-extra
+
+outside-ci-%: layout
+	@$(call RECORD,outside_ci,wake,$*,--at code=15)
+	@$(call RECORD,outside_ci,dda_transfer,$*)
+	@$(call RECORD,outside_ci,code0,$*)
+	@$(call RECORD,outside_ci,psrr,$*)
+	@$(call RECORD,outside_ci,offset,$*)
+	@$(call RECORD,outside_ci,dc_range,$*)
+	@$(call RECORD,outside_ci,supply_codes,$*)
+
+outside-ci-extra: layout
 	@for corner in ss_cold ss_hot; do \
 	  $(call RECORD,outside_ci,tran,$$corner,--at tone=0.3); \
 	  $(call RECORD,outside_ci,xcurrent,$$corner,--schematic); \
-	done
-	@for corner in tt ss_hot; do \
 	  $(call RECORD,outside_ci,step,$$corner); \
 	done
+	@$(call RECORD,outside_ci,step,tt)
 	@$(call RECORD,outside_ci,response,tt)
 
 # the bias cell's lines over the supply range and their start-up, at the five corners
-bias-lines:
-	@for corner in $(CORNERS); do $(call RECORD,bias_lines,bias_lines,$$corner); done
+bias-lines: $(addprefix bias-lines-,$(CORNERS))
+
+bias-lines-%:
+	@$(call RECORD,bias_lines,bias_lines,$*)
 
 # doc/response.png, doc/step.png and doc/f0_error.png, from make outside-ci and make signoff
 datasheet-plots:
@@ -85,20 +89,21 @@ crossings:
 	done
 
 # the model's f0 and Q for every code at the five corners, doc/model_codes.rst
-model-codes: layout
-	@for corner in $(CORNERS); do $(call RECORD,outside_ci,model,$$corner); done
+model-codes: $(addprefix model-code-,$(CORNERS))
 	$(PYTHON) -m model.codes $$(git rev-parse --short HEAD) $(foreach corner,$(CORNERS),build/outside_ci/model_$(corner)/spec/model/$(corner)/command.log) > doc/model_codes.rst
+
+model-code-%: layout
+	@$(call RECORD,outside_ci,model,$*)
 
 # code-ratio histogram from the banks' unit mismatch at both slow and cold corners
 HISTOGRAM_SAMPLES := 60
-model-histogram: layout
-	@for corner in ss_cold ss_cold_rclow; do \
-	  $(call RECORD,outside_ci,model,$$corner); \
-	  $(call RECORD,outside_ci,model_conveyor,$$corner,--samples $(HISTOGRAM_SAMPLES) -j 4); \
-	  $(PYTHON) -m model.histogram build/outside_ci/model_conveyor_$$corner/spec/model_conveyor \
-	    build/outside_ci/model_$$corner/spec/model/$$corner/params.json doc/ratio_histogram_$$corner.png \
-	    | tee build/outside_ci/histogram_$$corner.log || exit 1; \
-	done
+model-histogram: model-histogram-ss_cold model-histogram-ss_cold_rclow
+
+model-histogram-%: model-code-%
+	@$(call RECORD,outside_ci,model_conveyor,$*,--samples $(HISTOGRAM_SAMPLES) -j 3)
+	$(PYTHON) -m model.histogram build/outside_ci/model_conveyor_$*/spec/model_conveyor \
+	  build/outside_ci/model_$*/spec/model/$*/params.json doc/ratio_histogram_$*.png \
+	  > build/outside_ci/histogram_$*.log && cat build/outside_ci/histogram_$*.log
 
 clean:
 	rm -rf build
