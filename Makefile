@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-png signoff pending results outside-ci crossings model-codes model-histogram bias-lines datasheet-plots clean
+.PHONY: setup sim test pytest layout layout-png signoff pending results outside-ci crossings model-codes model-histogram bias-lines wake-char datasheet-plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -44,7 +44,7 @@ results:
 # signoff sim exits 1 where a row is missed, so each run's status is printed, not stopped on
 CORNERS := tt ss_cold ff_hot ss_cold_rclow ss_hot
 CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_rchigh ff_cold_rclow fs_hot sf_hot
-RECORD = out=build/$(1)/$(2)_$(3); mkdir -p $$out; \
+RECORD = out=build/$(1)/$(2)_$(3)$(5); mkdir -p $$out; \
 	$(SIGNOFF) sim runs/$(1).toml $(2) --corner $(3) --out $$out $(4) > $$out.log; status=$$?; \
 	head -1 $$out.log; grep 'missed\|not measured' $$out.log; echo "  exit $$status"
 
@@ -69,6 +69,15 @@ outside-ci-extra: layout
 	@$(call RECORD,outside_ci,step,tt)
 	@$(call RECORD,outside_ci,response,tt)
 
+# wake and park at every code, both input levels, at the five corners
+# Each run is a stem CORNER.SIDE, so that make -j runs them side by side.
+WAKE_RUNS := $(foreach corner,$(CORNERS),$(corner).above $(corner).below)
+
+wake-char: $(addprefix wake-char-,$(WAKE_RUNS))
+
+wake-char-%: layout
+	@$(call RECORD,wake_char,wake_char,$(basename $*),--at level=$(if $(filter .above,$(suffix $*)),0.2,-0.2),_$(subst .,,$(suffix $*)))
+
 # the bias cell's lines over the supply range and their start-up, at the five corners
 bias-lines: $(addprefix bias-lines-,$(CORNERS))
 
@@ -80,6 +89,7 @@ datasheet-plots:
 	$(PYTHON) doc/plots/response_plot.py build/outside_ci/response_tt
 	$(PYTHON) doc/plots/step_plot.py build/outside_ci/step_tt
 	$(PYTHON) doc/plots/f0_error_plot.py build/signoff/nippy_tune
+	$(PYTHON) doc/plots/wake_plot.py
 
 crossings:
 	@for bench in ac xloop wake tran dda_transfer; do \
