@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-png signoff pending results outside-ci crossings model-codes model-histogram bias-lines wake-char datasheet-plots clean
+.PHONY: setup sim test pytest layout layout-png signoff pending results outside-ci crossings model-codes model-histogram bias-lines wake-char datasheet-plots record-tables clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -65,6 +65,7 @@ outside-ci-extra: layout
 	  $(call RECORD,outside_ci,tran,$$corner,--at tone=0.3); \
 	  $(call RECORD,outside_ci,xcurrent,$$corner,--schematic); \
 	  $(call RECORD,outside_ci,step,$$corner); \
+	  $(call RECORD,outside_ci,wake_tail,$$corner); \
 	done
 	@$(call RECORD,outside_ci,step,tt)
 	@$(call RECORD,outside_ci,response,tt)
@@ -83,6 +84,11 @@ bias-lines: $(addprefix bias-lines-,$(CORNERS))
 
 bias-lines-%:
 	@$(call RECORD,bias_lines,bias_lines,$*)
+
+# doc/tables/, from the run folders of outside-ci and bias-lines, naming the commit they ran at
+RECORD_COMMIT ?= $(shell git rev-parse --short HEAD)
+record-tables:
+	$(PYTHON) doc/record_tables.py $(RECORD_COMMIT)
 
 # doc/response.png, doc/step.png and doc/f0_error.png, from make outside-ci and make signoff
 datasheet-plots:

@@ -158,9 +158,12 @@ those runs and from signoff run on the schematic, as the README gives them.
      - Cascoded DDA tails lift the input range above the signal's low end
        at ss_cold.
      - serious
-     - The tails stay plain. The cascode mirror tree of the bias is not
-       built yet and stays on the pending list.
-     - thd row at both slow and cold corners; dda_transfer run.
+     - The tails stay plain 24/2 devices. The bias cell is a cascode mirror
+       tree whose reference and distribution legs are cascoded by copies of a
+       DDA input device with the gate on vcm, so the reference drain follows
+       the tails' own drain voltage (0.28 to 0.38 V over the corners).
+     - thd row at both slow and cold corners; dda_transfer run; bias-lines
+       run (tail current against ibias at five corners and 1.62 to 1.98 V).
    * - F17
      - The supply reaches the output at -21 to -27 dB.
      - serious

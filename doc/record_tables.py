@@ -1,0 +1,168 @@
+"""Tables of the runs kept outside CI, from their run folders under build/, into doc/tables/.
+
+usage: python3 doc/record_tables.py COMMIT
+
+Each run folder is build/CONFIG/BENCH_CORNER, as the Makefile's RECORD leaves it, and holds
+spec/BENCH/<one folder>/ with run.log (and post.log after a script).
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+TABLES = ROOT / "doc" / "tables"
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_rclow", "ss_hot")
+CODES = range(1, 16)
+SUPPLIES = (162, 171, 180, 189, 198)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def figures(config, bench, corner):
+    """Every name = value line that the run printed, the last value of each name."""
+    spec = BUILD / config / f"{bench}_{corner}" / "spec" / bench
+    folders = sorted(path for path in spec.glob("*") if path.is_dir()) if spec.is_dir() else []
+    if len(folders) != 1:
+        raise ValueError(f"{spec}: expected one run folder, found {len(folders)}")
+    values = {}
+    for name in ("run.log", "post.log", "command.log"):
+        path = folders[0] / name
+        if not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise ValueError(f"{path}: unreadable figure: {line.strip()}") from None
+    if not values:
+        raise ValueError(f"{folders[0]}: no figures")
+    return values
+
+
+def need(values, name, where):
+    if name not in values:
+        raise ValueError(f"{where}: {name} was not printed")
+    return values[name]
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def per_corner(config, bench, corners, columns):
+    """One row a corner; columns are (name, format)."""
+    rows = []
+    for corner in corners:
+        values = figures(config, bench, corner)
+        rows.append([corner] + [format(need(values, name, f"{bench} {corner}"), spec) for name, spec in columns])
+    return rows
+
+
+def per_code(config, bench, corners, pattern, spec):
+    """One row a code, one column a corner."""
+    values = {corner: figures(config, bench, corner) for corner in corners}
+    return [[str(code)] + [format(need(values[corner], pattern.format(code), f"{bench} {corner}"), spec)
+                           for corner in corners] for code in CODES]
+
+
+def tables():
+    yield "dc_range", list_table(
+        ["Corner", "Gain at vcm", "Range above vcm (mV)", "Range below vcm (mV)"],
+        per_corner("outside_ci", "dc_range", CORNERS,
+                   [("gain_vcm", ".4f"), ("range_above_mv", ".0f"), ("range_below_mv", ".0f")]))
+    yield "offset", list_table(["Code", *CORNERS], per_code("outside_ci", "offset", CORNERS, "offset_code{}_mv", ".1f"))
+    yield "psrr", list_table(
+        ["Corner", "Code 1, 1 kHz", "Code 1, 100 kHz", "Code 1, worst", "Code 15, 1 kHz", "Code 15, 1 MHz",
+         "Code 15, worst"],
+        per_corner("outside_ci", "psrr", CORNERS,
+                   [(f"psrr_code{code}_{point}_db", ".1f") for code, points in ((1, ("1k", "100k", "worst")),
+                                                                              (15, ("1k", "1meg", "worst")))
+                    for point in points]))
+    yield "wake_code15", list_table(
+        ["Corner", "Settled output (V)", "Time to within 2 mV (us)", "Error from 40 us (mV)"],
+        per_corner("outside_ci", "wake", CORNERS,
+                   [("out_settled_v", ".4f"), ("settle_time_us", ".2f"), ("settle_mv", ".4f")]))
+    yield "dda_transfer", list_table(
+        ["Corner", "gm at balance (uS)", "Half gm below (mV)", "Half gm above (mV)"],
+        per_corner("outside_ci", "dda_transfer", CORNERS,
+                   [("gm0_us", ".0f"), ("range_low_mv", ".0f"), ("range_high_mv", ".0f")]))
+    yield "code0", list_table(
+        ["Corner", "out at 99 us (V)", "c2 at 99 us (V)", "Supply at code 0 (uA)", "Error from 40 us after the sequence (mV)"],
+        per_corner("outside_ci", "code0", CORNERS,
+                   [("out_code0_v", ".3f"), ("c2_code0_v", ".3f"), ("idd_code0_ua", ".0f"), ("settle_mv", ".4f")]))
+    yield "tran_600mv", list_table(
+        ["Corner", "THD (dBc)", "Gain (dB)"],
+        per_corner("outside_ci", "tran", ("ss_cold", "ss_hot"), [("thd_dbc", ".1f"), ("gain_db", ".2f")]))
+    rows = []
+    for corner in ("ss_cold", "ss_hot"):
+        values = figures("outside_ci", "xcurrent", corner)
+        cells = [f"{need(values, f'{kind}_min_ua', corner):.1f} to {need(values, f'{kind}_max_ua', corner):.1f}"
+                 for kind in ("tone_n", "tone_p", "tone_x", "dc_n", "dc_p")]
+        rows.append([corner, *cells])
+    yield "xcurrent", list_table(
+        ["Corner", "NMOS unit, 20 kHz (uA)", "PMOS unit, 20 kHz (uA)", "X current, 20 kHz (uA)",
+         "NMOS unit, DC (uA)", "PMOS unit, DC (uA)"], rows)
+    yield "supply_codes", list_table(["Code", *CORNERS],
+                                     per_code("outside_ci", "supply_codes", CORNERS, "idd_code{}_ua", ".0f"))
+    rows = []
+    for corner in ("tt", "ss_cold", "ss_hot"):
+        values = figures("outside_ci", "step", corner)
+        for code in (1, 4, 15):
+            rows.append([corner, str(code)] + [format(need(values, f"{name}_code{code}_{unit}", corner), ".2f")
+                                               for name, unit in (("overshoot", "pct"), ("rise", "us"),
+                                                                  ("settle", "us"))])
+    yield "step", list_table(["Corner", "Code", "Overshoot (%)", "Rise 10 to 90% (us)", "Settle to 1% (us)"], rows)
+    yield "wake_tail", list_table(
+        ["Corner", "60 us (mV)", "120 us (mV)", "300 us (mV)", "1 ms (mV)", "3 ms (mV)"],
+        per_corner("outside_ci", "wake_tail", ("ss_cold", "ss_hot"),
+                   [(f"error_{time}_mv", ".3f") for time in ("60us", "120us", "300us", "1ms", "3ms")]))
+    values = figures("outside_ci", "response", "tt")
+    yield "response", list_table(
+        ["Code", "f0 (kHz)", "Gain at 10 f0 (dB)"],
+        [[str(code), f"{need(values, f'f0_code{code}_khz', 'response'):.1f}",
+          f"{need(values, f'stopband_code{code}_db', 'response'):.1f}"] for code in CODES])
+    rows = []
+    for corner in CORNERS:
+        values = figures("bias_lines", "bias_lines", corner)
+        for supply in SUPPLIES:
+            row = [corner, f"{supply / 100:.2f}"]
+            row += [format(need(values, f"{name}_{supply}", corner), ".3f")
+                    for name in ("vbtail", "gp", "vbcn", "vbcp", "ref_drain", "tail_drain")]
+            tail = need(values, f"tail_ua_{supply}", corner)
+            ibias = need(values, f"ibias_ua_{supply}", corner)
+            row += [f"{ibias:.2f}", f"{tail:.2f}", f"{tail / ibias:.3f}"]
+            rows.append(row)
+    yield "bias_lines", list_table(
+        ["Corner", "vdd (V)", "vbtail", "gp", "vbcn", "vbcp", "Reference drain", "Tail drain", "ibias (uA)",
+         "Tail (uA)", "Tail / ibias"], rows)
+    yield "bias_startup", list_table(
+        ["Corner", "vbtail (us)", "gp (us)", "vbcn (us)", "vbcp (us)", "hold released (us)", "Tail at 60 us (uA)"],
+        per_corner("bias_lines", "bias_lines", CORNERS,
+                   [("vbtail_settle_us", ".2f"), ("gp_settle_us", ".2f"), ("vbcn_settle_us", ".2f"),
+                    ("vbcp_settle_us", ".2f"), ("hold_release_us", ".2f"), ("tail_end_ua", ".2f")]))
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit(__doc__)
+    TABLES.mkdir(exist_ok=True)
+    try:
+        made = dict(tables())
+    except (ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, text in made.items():
+        note = (f".. Generated by doc/record_tables.py (make record-tables) from the runs at commit "
+                f"{argv[1]}; do not edit.\n\n")
+        (TABLES / f"{name}.rst").write_text(note + text)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

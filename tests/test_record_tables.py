@@ -1,0 +1,42 @@
+"""The tables of the runs kept outside CI, read from run folders."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("record_tables", ROOT / "doc" / "record_tables.py")
+record_tables = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(record_tables)
+
+
+def run_folder(build, bench, corner, text, name="run.log"):
+    folder = build / "outside_ci" / f"{bench}_{corner}" / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+
+
+def test_figures_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_tables, "BUILD", tmp_path)
+    run_folder(tmp_path, "dc_range", "tt", "Doing analysis\ngain_vcm = 9.944e-01\nrange_above_mv = 271.2\n")
+    values = record_tables.figures("outside_ci", "dc_range", "tt")
+    assert values == {"gain_vcm": 0.9944, "range_above_mv": 271.2}
+    rows = record_tables.per_corner("outside_ci", "dc_range", ["tt"], [("gain_vcm", ".4f"), ("range_above_mv", ".0f")])
+    assert rows == [["tt", "0.9944", "271"]]
+
+
+def test_missing_run_or_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_tables, "BUILD", tmp_path)
+    with pytest.raises(ValueError, match="expected one run folder"):
+        record_tables.figures("outside_ci", "dc_range", "tt")
+    run_folder(tmp_path, "dc_range", "tt", "gain_vcm = 0.99\n")
+    with pytest.raises(ValueError, match="range_above_mv was not printed"):
+        record_tables.per_corner("outside_ci", "dc_range", ["tt"], [("range_above_mv", ".0f")])
+
+
+def test_garbled_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_tables, "BUILD", tmp_path)
+    run_folder(tmp_path, "dc_range", "tt", "gain_vcm = nope\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        record_tables.figures("outside_ci", "dc_range", "tt")
