@@ -89,6 +89,7 @@ bias-lines-%:
 RECORD_COMMIT ?= $(shell git rev-parse --short HEAD)
 record-tables:
 	$(PYTHON) doc/record_tables.py $(RECORD_COMMIT)
+	$(PYTHON) doc/plots/wake_table.py $(RECORD_COMMIT) > doc/tables/wake_char.rst
 
 # doc/response.png, doc/step.png and doc/f0_error.png, from make outside-ci and make signoff
 datasheet-plots:

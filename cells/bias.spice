@@ -18,15 +18,14 @@ XMR rd vbtail vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=2 ad=2.26 as=2.26 pd=16.18
 XMRC vbtail vcm rd vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=0.5 ad=0.77 as=0.77 pd=5.92 ps=5.92
 
 * gp line: the DC level of every PMOS copy
-* 10 uA into a diode of the unit's own size, under the units' own cascode on vbcp, so its
-* source-drain voltage is the copies'
+* The diode is plain. Under a cascode on vbcp it conducts only once vbcp has come down
+* from its power-down rail, so gp collapsed at wake and dragged the held gates with it.
 * the reference's own size, 10 uA
 XMGN gs vbtail vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=2 ad=2.26 as=2.26 pd=16.18 ps=16.18
 * the reference's cascode
 XMGNC gp vcm gs vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=0.5 ad=0.77 as=0.77 pd=5.92 ps=5.92
-* lvt 12/2.5 and 6/0.5, as a Z unit
-XMGP gd gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMGPC gp vbcp gd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lvt 12/2.5, the unit's own size
+XMGP gp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * vbq line: gate of the pseudo-resistors, a diode from gp at 100 nA
 * The sink is left plain because vbq sits within a few mV of vss at slow and cold.
@@ -35,9 +34,8 @@ XMQD vbq vbq gp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XMQS vbq vbtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS cascode gate: the cascode's own Vgs plus 0.3 V across a resistor
-* 10 uA copy of gp with the units' cascode
-XMCP cd gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMCPC vbcn vbcp cd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 10 uA copy of gp, plain for the same start-up reason as the gp diode
+XMCP vbcn gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * the units' NMOS cascode
 XMCN vbcn vbcn rn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 29 kOhm for 0.3 V

@@ -27,6 +27,27 @@ capacitance and the wire estimates on n1, n2 and c2 as node capacitances. The
 error at tt fell from 0.90 to 0.40% (``signoff sim signoff/nippy_tune.toml
 model --corner tt``).
 
+Cascoded gp leg upset the wake
+------------------------------
+
+The first cascode tree put the gp diode and the vbcn leg's PMOS copy under
+cascodes on vbcp, as the Z units are, so that gp saw the copies' Vsd. The wake
+characterization then showed the output at ss_cold, input 200 mV below vcm,
+10.6 mV from its operating point 40 us after pd fell at code 1, and still
+8.8 mV off after 3 ms (make wake-char and the wake_tail run). vbcp sits at vdd
+in power-down and takes about 2 us to come down, and until it does both legs
+carry no current: gp fell to 0 V and vbcn stayed at 0 V, so the NMOS half of
+each X driver was cut off and gn ran up to 1.53 V. The hold switch had tied gq
+to gp on the way down. When gp and gn came back, gq was left about 150 mV
+below gp, where the PMOS hold switch (gate at vss, source at gp = 0.69 V) is
+barely on and the pseudo-resistor needs tens of milliseconds at -40 C. The
+quiescent current of conveyor 1's output stage was then far off, and the
+output carried its copy error. Both legs are plain again, and at the same
+case the output is 0.2 mV from its operating point at 40 us (probe deck, the
+wake bench at code 1 and 0.8 V input, ss_cold). The PMOS hold switch's weak
+pull-up of gq at slow and cold remains. It does no harm while gp does not move
+during the hold, so the bias lines must never move gp on the way up.
+
 Block decks that printed nothing
 --------------------------------
 
