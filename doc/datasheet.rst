@@ -4,7 +4,7 @@ nippy-tune datasheet
 
 nippy-tune is a second-order Butterworth low-pass filter for SKY130, built as a
 hard macro for the filter tiles of a field-programmable analog array. Its
-cutoff steps from 98 kHz at code 1 to 1.45 MHz at code 15 under a 4-bit code,
+cutoff steps from 98 kHz at code 1 to 1.45 MHz at code 15 at tt under a 4-bit code,
 in steps of one code's cutoff. The filter is an LC ladder whose series inductor
 is synthesized by two differential voltage current conveyors around grounded
 resistors and a capacitor, so the ratio of cutoff to code rests on current
@@ -144,7 +144,7 @@ Code table
 ==========
 
 f0 is the -3 dB frequency at tt from the ac bench (``make test`` at commit
-b44beba). R0 is the termination's nominal value.
+f324253). R0 is the termination's nominal value.
 
 .. list-table::
    :header-rows: 1
@@ -153,62 +153,61 @@ b44beba). R0 is the termination's nominal value.
      - f0 at tt (kHz)
      - R0 (kOhm)
    * - 1
-     - 98.0
+     - 97.9
      - 55.2
    * - 2
-     - 195.9
+     - 195.6
      - 27.6
    * - 3
-     - 293.6
+     - 293.2
      - 18.4
    * - 4
-     - 391.1
+     - 390.6
      - 13.8
    * - 5
-     - 488.5
+     - 487.9
      - 11.0
    * - 6
-     - 585.7
+     - 584.9
      - 9.2
    * - 7
-     - 682.7
+     - 681.8
      - 7.9
    * - 8
-     - 779.6
+     - 778.6
      - 6.9
    * - 9
-     - 876.0
+     - 875.0
      - 6.1
    * - 10
-     - 972.5
+     - 971.4
      - 5.5
    * - 11
-     - 1068.9
+     - 1067.7
      - 5.0
    * - 12
-     - 1164.8
+     - 1163.6
      - 4.6
    * - 13
-     - 1260.7
+     - 1259.3
      - 4.2
    * - 14
-     - 1356.7
+     - 1355.3
      - 3.9
    * - 15
-     - 1451.9
+     - 1450.4
      - 3.7
 
 Changing the code
 =================
 
-The code pins may change at any time while pd is low, as long as the code never
-passes through 0, and the filter then settles as its step response does. To
-go through code 0, or to be safe with pins that do not change together, assert
-pd, write the new code, and release pd. The output is parked at vcm while pd is
-high, and after pd falls it reaches its settled value as the wake-up section
-shows. With code 0 and pd low nothing holds the output or the integrator node,
-which drift to levels that depend on the corner while the macro still draws
-supply current (the code0 run in Runs outside CI).
+To change the code, assert pd, write the new code and release pd. The output is
+parked at vcm while pd is high, and after pd falls it settles as the wake-up
+section shows. The code0 run in Runs outside CI simulates this sequence from
+code 0 to code 1. A code change with pd low was not simulated. With code 0 and
+pd low nothing holds the output or the integrator node, which drift to levels
+that depend on the corner while the macro still draws supply current, so code 0
+is valid only while pd is high.
 
 Specification
 =============

@@ -1,6 +1,8 @@
 """Readers for the simulation outputs behind the datasheet plots."""
 
+import argparse
 import math
+import sys
 import re
 from pathlib import Path
 
@@ -113,3 +115,26 @@ def find_run(folder, bench, first_file):
     if not runs:
         raise InputError(f"no {first_file} in {folder} or under {folder}/spec/{bench}/")
     raise InputError(f"{folder} holds runs at several corners; name one: {', '.join(map(str, runs))}")
+
+
+def plot_command(name, description, default_run, default_out, load, plot, argv=None):
+    """Command line shared by the plots of one run folder: load it, plot it, or stop with a message."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", nargs="?", default=default_run,
+                        help="the --out folder of signoff sim, or the run folder itself")
+    parser.add_argument("--corner", help="corner for the title (default: the run folder's name)")
+    parser.add_argument("--out", default=default_out)
+    arguments = parser.parse_args(argv)
+
+    try:
+        run, data = load(arguments.run)
+    except InputError as error:
+        sys.exit(f"{name}: {error}")
+    plot(data, arguments.corner or run.name, arguments.out)
+    print(f"{name}: {arguments.out}")
+
+
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out)
+    figure.clf()

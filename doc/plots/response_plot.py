@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Magnitude response at every code, from the response bench, to doc/response.png."""
 
-import argparse
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -10,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from plotdata import CODES, InputError, find_run, read_wrdata
+from plotdata import CODES, InputError, find_run, plot_command, read_wrdata, save
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -48,25 +46,12 @@ def plot(curves, corner, out):
     bar = figure.colorbar(scale, ax=axes, ticks=[1, 4, 8, 12, 15])
     bar.set_label("Code")
 
-    figure.tight_layout()
-    figure.savefig(out)
+    save(figure, out)
     plt.close(figure)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", nargs="?", default=ROOT / "build/outside_ci/response_tt",
-                        help="the --out folder of signoff sim, or the run folder itself")
-    parser.add_argument("--corner", help="corner for the title (default: the run folder's name)")
-    parser.add_argument("--out", default=ROOT / "doc/response.png")
-    arguments = parser.parse_args(argv)
-
-    try:
-        run, curves = load(arguments.run)
-    except InputError as error:
-        sys.exit(f"response_plot: {error}")
-    plot(curves, arguments.corner or run.name, arguments.out)
-    print(f"response_plot: {arguments.out}")
+    plot_command("response_plot", __doc__, ROOT / "build/outside_ci/response_tt", ROOT / "doc/response.png", load, plot, argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Step response at codes 1, 4 and 15, from the step bench, to doc/step.png."""
 
-import argparse
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -11,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from plotdata import F0_STEP_HZ, InputError, find_run, read_wrdata
+from plotdata import F0_STEP_HZ, InputError, find_run, plot_command, read_wrdata, save
 
 ROOT = Path(__file__).resolve().parents[2]
 STEP_CODES = (1, 4, 15)
@@ -54,25 +52,12 @@ def plot(waves, corner, out):
     panels[0].set_ylabel("Change (mV)")
     panels[0].legend(fontsize=7, loc="lower right")
     figure.suptitle(f"100 mV input step at {corner}, conveyors from the extracted netlist, 1% band dotted", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out)
+    save(figure, out)
     plt.close(figure)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", nargs="?", default=ROOT / "build/outside_ci/step_tt",
-                        help="the --out folder of signoff sim, or the run folder itself")
-    parser.add_argument("--corner", help="corner for the title (default: the run folder's name)")
-    parser.add_argument("--out", default=ROOT / "doc/step.png")
-    arguments = parser.parse_args(argv)
-
-    try:
-        run, waves = load(arguments.run)
-    except InputError as error:
-        sys.exit(f"step_plot: {error}")
-    plot(waves, arguments.corner or run.name, arguments.out)
-    print(f"step_plot: {arguments.out}")
+    plot_command("step_plot", __doc__, ROOT / "build/outside_ci/step_tt", ROOT / "doc/step.png", load, plot, argv)
 
 
 if __name__ == "__main__":
