@@ -98,12 +98,10 @@ datasheet-plots:
 	$(PYTHON) doc/plots/f0_error_plot.py build/signoff/nippy_tune
 	$(PYTHON) doc/plots/wake_plot.py
 
-crossings:
-	@for bench in ac xloop wake tran dda_transfer; do \
-	  for corner in $(CROSSINGS); do \
-	    $(call RECORD,crossings,$$bench,$$corner); \
-	  done; \
-	done
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
+	@for bench in ac xloop wake tran dda_transfer; do $(call RECORD,crossings,$$bench,$*); done
 
 # the model's f0 and Q for every code at the five corners, doc/model_codes.rst
 model-codes: $(addprefix model-code-,$(CORNERS))

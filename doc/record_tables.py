@@ -14,13 +14,14 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 TABLES = ROOT / "doc" / "tables"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_rclow", "ss_hot")
+CROSSINGS = ("ss_cold_hv", "ff_hot_lv", "ss_hot_rchigh", "ff_cold_rclow", "fs_hot", "sf_hot")
 CODES = range(1, 16)
 SUPPLIES = (162, 171, 180, 189, 198)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def figures(config, bench, corner):
-    """Every name = value line that the run printed, the last value of each name."""
+    """Every name = value line that the run printed, each name's values in order."""
     spec = BUILD / config / f"{bench}_{corner}" / "spec" / bench
     folders = sorted(path for path in spec.glob("*") if path.is_dir()) if spec.is_dir() else []
     if len(folders) != 1:
@@ -34,7 +35,7 @@ def figures(config, bench, corner):
             match = FIGURE.match(line.strip())
             if match:
                 try:
-                    values[match.group(1)] = float(match.group(2))
+                    values.setdefault(match.group(1), []).append(float(match.group(2)))
                 except ValueError:
                     raise ValueError(f"{path}: unreadable figure: {line.strip()}") from None
     if not values:
@@ -42,10 +43,11 @@ def figures(config, bench, corner):
     return values
 
 
-def need(values, name, where):
+def need(values, name, where, pick=lambda printed: printed[-1]):
+    """The last value printed under a name, or another pick of them (min for a worst margin)."""
     if name not in values:
         raise ValueError(f"{where}: {name} was not printed")
-    return values[name]
+    return pick(values[name])
 
 
 def list_table(header, rows):
@@ -142,11 +144,30 @@ def tables():
     yield "bias_lines", list_table(
         ["Corner", "vdd (V)", "vbtail", "gp", "vbcn", "vbcp", "Reference drain", "Tail drain", "ibias (uA)",
          "Tail (uA)", "Tail / ibias"], rows)
+    yield "crossings", list_table(
+        ["Corner", "f0 code 1 (kHz)", "Code ratio (%)", "Peaking (dB)", "Phase margin (deg)", "THD (dBc)",
+         "Gain (dB)", "Wake error (mV)", "Half-Gm range (mV)"], crossing_rows())
     yield "bias_startup", list_table(
         ["Corner", "vbtail (us)", "gp (us)", "vbcn (us)", "vbcp (us)", "hold released (us)", "Tail at 60 us (uA)"],
         per_corner("bias_lines", "bias_lines", CORNERS,
                    [("vbtail_settle_us", ".2f"), ("gp_settle_us", ".2f"), ("vbcn_settle_us", ".2f"),
                     ("vbcp_settle_us", ".2f"), ("hold_release_us", ".2f"), ("tail_end_ua", ".2f")]))
+
+
+def crossing_rows():
+    rows = []
+    for corner in CROSSINGS:
+        ac = figures("crossings", "ac", corner)
+        xloop = figures("crossings", "xloop", corner)
+        tran = figures("crossings", "tran", corner)
+        wake = figures("crossings", "wake", corner)
+        dda = figures("crossings", "dda_transfer", corner)
+        rows.append([corner, f"{need(ac, 'f0_code1_khz', corner):.1f}", f"{need(ac, 'ratio_error_pct', corner):.2f}",
+                     f"{need(ac, 'peaking_db', corner):.3f}", f"{need(xloop, 'pm_deg', corner, min):.1f}",
+                     f"{need(tran, 'thd_dbc', corner):.1f}", f"{need(tran, 'gain_db', corner):.2f}",
+                     f"{need(wake, 'settle_mv', corner):.3f}",
+                     f"{need(dda, 'range_low_mv', corner):.0f} to +{need(dda, 'range_high_mv', corner):.0f}"])
+    return rows
 
 
 def main(argv):

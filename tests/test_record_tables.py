@@ -21,7 +21,7 @@ def test_figures_known_answer(tmp_path, monkeypatch):
     monkeypatch.setattr(record_tables, "BUILD", tmp_path)
     run_folder(tmp_path, "dc_range", "tt", "Doing analysis\ngain_vcm = 9.944e-01\nrange_above_mv = 271.2\n")
     values = record_tables.figures("outside_ci", "dc_range", "tt")
-    assert values == {"gain_vcm": 0.9944, "range_above_mv": 271.2}
+    assert values == {"gain_vcm": [0.9944], "range_above_mv": [271.2]}
     rows = record_tables.per_corner("outside_ci", "dc_range", ["tt"], [("gain_vcm", ".4f"), ("range_above_mv", ".0f")])
     assert rows == [["tt", "0.9944", "271"]]
 
@@ -40,3 +40,9 @@ def test_garbled_figure_fails(tmp_path, monkeypatch):
     run_folder(tmp_path, "dc_range", "tt", "gain_vcm = nope\n")
     with pytest.raises(ValueError, match="unreadable"):
         record_tables.figures("outside_ci", "dc_range", "tt")
+
+
+def test_pick_takes_the_worst_in_either_order():
+    assert record_tables.need({"pm_deg": [64.9, 59.3]}, "pm_deg", "x", min) == 59.3
+    assert record_tables.need({"pm_deg": [59.3, 64.9]}, "pm_deg", "x", min) == 59.3
+    assert record_tables.need({"pm_deg": [59.3, 64.9]}, "pm_deg", "x") == 64.9
