@@ -51,16 +51,17 @@ XMKP vbcp vbcp rp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 XRP vdd rp vss sky130_fd_pr__res_high_po w=1 l=90
 
 * hold line for the quasi-floating gates, active low
-* low in power-down and for a few us after pd falls, while 1 uA from the reference
-* discharges hd, so the gates are released only once gp has settled
+* Low in power-down and for about 20 us after pd falls, while 0.5 uA from the reference
+* discharges hd. The gates are released only once the ladder has settled, because a gate
+* released while gn still moves keeps the offset for milliseconds.
 * switches at minimum length
 XMHP hd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHN hd pdb hc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.42/0.8, the input device's current density at 1 uA
+* 0.42/0.8, a narrow copy of the input device
 XMHC hc vcm hs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.8/2 for 1 uA
-XMHS hs vbtail vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
-* 5 pF, so hd falls about 0.2 V a us
+* 0.42/2.1 for 0.5 uA
+XMHS hs vbtail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 5 pF, so hd falls about 0.1 V a us
 XCH hd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * L = 1 against shoot-through while hd ramps
 XMH3 holdb hd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58

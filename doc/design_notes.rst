@@ -48,6 +48,21 @@ wake bench at code 1 and 0.8 V input, ss_cold). The PMOS hold switch's weak
 pull-up of gq at slow and cold remains. It does no harm while gp does not move
 during the hold, so the bias lines must never move gp on the way up.
 
+Wake tail from an early release of the held gates
+--------------------------------------------------
+
+With the plain gp leg the wake characterization still showed a slow tail with
+the input below vcm: 1.49 mV from its operating point 40 us after pd fell at
+ss_hot (code 5) and 0.40 mV at ss_cold, falling with the pseudo-resistors' time
+constant (0.26 mV after 1 ms at ss_hot, 0.30 mV after 3 ms at ss_cold, the
+wake_tail run at code 4). The hold line released the quasi-floating gates
+about 9 us after pd fell, while the ladder was still settling, so each gate
+took a share of gn's last move and kept it. The hold current is now 0.5 uA,
+which releases the gates about 20 us after pd falls, once the ladder has
+settled. The same case then reads 0.002 mV at ss_hot and 0.08 mV at ss_cold,
+and every code reaches 0.1% of its step within 21 us at ss_cold
+(wake_char runs of a scratch copy at ss_hot and ss_cold).
+
 Block decks that printed nothing
 --------------------------------
 
