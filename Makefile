@@ -89,7 +89,8 @@ bias-lines-%:
 RECORD_COMMIT ?= $(shell git rev-parse --short HEAD)
 record-tables:
 	$(PYTHON) doc/record_tables.py $(RECORD_COMMIT)
-	$(PYTHON) doc/plots/wake_table.py $(RECORD_COMMIT) > doc/tables/wake_char.rst
+	$(PYTHON) doc/plots/wake_table.py $(RECORD_COMMIT) summary > doc/tables/wake_char.rst
+	$(PYTHON) doc/plots/wake_table.py $(RECORD_COMMIT) codes > doc/tables/wake_char_codes.rst
 
 # doc/response.png, doc/step.png and doc/f0_error.png, from make outside-ci and make signoff
 datasheet-plots:
@@ -104,8 +105,10 @@ crossing-%:
 	@for bench in ac xloop wake tran dda_transfer; do $(call RECORD,crossings,$$bench,$*); done
 
 # the model's f0 and Q for every code at the five corners, doc/model_codes.rst
+MODEL_LOGS = $(foreach corner,$(CORNERS),build/outside_ci/model_$(corner)/spec/model/$(corner)/command.log)
 model-codes: $(addprefix model-code-,$(CORNERS))
-	$(PYTHON) -m model.codes $$(git rev-parse --short HEAD) $(foreach corner,$(CORNERS),build/outside_ci/model_$(corner)/spec/model/$(corner)/command.log) > doc/model_codes.rst
+	$(PYTHON) -m model.codes codes $$(git rev-parse --short HEAD) $(MODEL_LOGS) > doc/model_codes.rst
+	$(PYTHON) -m model.codes noise $$(git rev-parse --short HEAD) $(MODEL_LOGS) > doc/model_noise.rst
 
 model-code-%: layout
 	@$(call RECORD,outside_ci,model,$*)

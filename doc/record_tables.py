@@ -144,6 +144,10 @@ def tables():
     yield "bias_lines", list_table(
         ["Corner", "vdd (V)", "vbtail", "gp", "vbcn", "vbcp", "Reference drain", "Tail drain", "ibias (uA)",
          "Tail (uA)", "Tail / ibias"], rows)
+    yield "histogram", list_table(
+        ["Corner", "Z+ unit sigma (%)", "Z- unit sigma (%)", "Draws", "No mismatch (%)", "Mean (%)", "Sigma (%)",
+         "99.9th percentile (%)", "Worst (%)", "Within 5% (%)", "Within 2% (%)"],
+        [histogram_row(corner) for corner in ("ss_cold", "ss_cold_rclow")])
     yield "crossings", list_table(
         ["Corner", "f0 code 1 (kHz)", "Code ratio (%)", "Peaking (dB)", "Phase margin (deg)", "THD (dBc)",
          "Gain (dB)", "Wake error (mV)", "Half-Gm range (mV)"], crossing_rows())
@@ -152,6 +156,32 @@ def tables():
         per_corner("bias_lines", "bias_lines", CORNERS,
                    [("vbtail_settle_us", ".2f"), ("gp_settle_us", ".2f"), ("vbcn_settle_us", ".2f"),
                     ("vbcp_settle_us", ".2f"), ("hold_release_us", ".2f"), ("tail_end_ua", ".2f")]))
+
+
+HISTOGRAM_LINES = {
+    "unit": re.compile(r"^(zp|zn) unit gain (\S+), unit sigma (\S+)%, common sigma (\S+)%$"),
+    "draws": re.compile(r"^corner (\S+): (\d+) draws, nominal ratio error (\S+)%$"),
+    "spread": re.compile(r"^ratio error mean (\S+)%, sigma (\S+)%, 99.9th percentile (\S+)%, worst (\S+)%$"),
+    "share": re.compile(r"^within 5%: (\S+), within 2%: (\S+)$"),
+}
+
+
+def histogram_row(corner):
+    path = BUILD / "outside_ci" / f"histogram_{corner}.log"
+    found = {}
+    for line in path.read_text().splitlines():
+        for key, pattern in HISTOGRAM_LINES.items():
+            match = pattern.match(line.strip())
+            if match:
+                found.setdefault(key, []).append(match.groups())
+    if sorted(found) != sorted(HISTOGRAM_LINES) or len(found["unit"]) != 2:
+        raise ValueError(f"{path}: not the histogram's summary")
+    unit = {bank: sigma for bank, _, sigma, _ in found["unit"]}
+    _, draws, nominal = found["draws"][0]
+    mean, sigma, percentile, worst = found["spread"][0]
+    within5, within2 = found["share"][0]
+    return [corner, unit["zp"], unit["zn"], draws, nominal, mean, sigma, percentile, worst,
+            f"{100 * float(within5):.2f}", f"{100 * float(within2):.1f}"]
 
 
 def crossing_rows():

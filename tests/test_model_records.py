@@ -18,6 +18,9 @@ def command_log(tmp_path, corner, skip=None):
     lines = [f"model code {code} f0 {98.0 * code:.2f} kHz q 0.7071 peaking 0.000 dB"
              for code in range(1, 16) if code != skip]
     lines += ["model_f0_code15_khz = 1470", "filter_f0_code15_khz = 1453.5", "f0_error_pct = 1.135"]
+    lines += [f"model noise {name} {value} uVrms" for name, value in
+              (("conveyor1_zp", 150.0), ("conveyor2_zp", 90.5), ("conveyor2_zn", 8.8), ("r0", 6.2), ("rc", 1.9), ("rs", 1.2))]
+    lines += ["noise_model_uvrms = 181.3", "noise_filter_uvrms = 178.5"]
     path = folder / "command.log"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -29,6 +32,12 @@ def test_code_table_known_answer(tmp_path):
     assert "     - 1470.0 / 0.707" in text
     assert "     - 1453.5" in text
     assert "     - 1.14" in text.splitlines()[-1]
+
+
+def test_noise_table_known_answer(tmp_path):
+    text = codes.noise_table("abc1234", [command_log(tmp_path, "ss_cold")])
+    assert "   * - Model, conveyor1_zp\n     - 150.0" in text
+    assert "   * - Transistors, .noise\n     - 178.5" in text
 
 
 def test_code_table_missing_code_fails(tmp_path):

@@ -46,3 +46,28 @@ def test_pick_takes_the_worst_in_either_order():
     assert record_tables.need({"pm_deg": [64.9, 59.3]}, "pm_deg", "x", min) == 59.3
     assert record_tables.need({"pm_deg": [59.3, 64.9]}, "pm_deg", "x", min) == 59.3
     assert record_tables.need({"pm_deg": [59.3, 64.9]}, "pm_deg", "x") == 64.9
+
+
+HISTOGRAM = """\
+zp unit gain 0.50191, unit sigma 0.402%, common sigma 0.228%
+zn unit gain 0.44437, unit sigma 3.370%, common sigma 0.303%
+corner ss_cold: 4000 draws, nominal ratio error 3.17%
+ratio error mean 3.17%, sigma 0.50%, 99.9th percentile 4.67%, worst 5.02%
+within 5%: 0.9998, within 2%: 0.0080
+"""
+
+
+def test_histogram_row_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_tables, "BUILD", tmp_path)
+    (tmp_path / "outside_ci").mkdir()
+    (tmp_path / "outside_ci" / "histogram_ss_cold.log").write_text(HISTOGRAM)
+    assert record_tables.histogram_row("ss_cold") == [
+        "ss_cold", "0.402", "3.370", "4000", "3.17", "3.17", "0.50", "4.67", "5.02", "99.98", "0.8"]
+
+
+def test_histogram_without_its_summary_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_tables, "BUILD", tmp_path)
+    (tmp_path / "outside_ci").mkdir()
+    (tmp_path / "outside_ci" / "histogram_ss_cold.log").write_text(HISTOGRAM.replace("within 5%", "inside 5%"))
+    with pytest.raises(ValueError, match="summary"):
+        record_tables.histogram_row("ss_cold")
