@@ -102,7 +102,7 @@ datasheet-plots:
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%:
-	@for bench in ac xloop wake tran dda_transfer; do $(call RECORD,crossings,$$bench,$*); done
+	@for bench in ac xloop wake tran dda_transfer; do $(call RECORD,crossings,$${bench},$*); done
 
 # the model's f0 and Q for every code at the five corners, doc/model_codes.rst
 MODEL_LOGS = $(foreach corner,$(CORNERS),build/outside_ci/model_$(corner)/spec/model/$(corner)/command.log)
