@@ -88,9 +88,9 @@ bias-lines-%:
 # doc/tables/, from the run folders of outside-ci and bias-lines, naming the commit they ran at
 RECORD_COMMIT ?= $(shell git rev-parse --short HEAD)
 record-tables:
-	$(PYTHON) doc/record_tables.py $(RECORD_COMMIT)
-	$(PYTHON) doc/plots/wake_table.py $(RECORD_COMMIT) summary > doc/tables/wake_char.rst
-	$(PYTHON) doc/plots/wake_table.py $(RECORD_COMMIT) codes > doc/tables/wake_char_codes.rst
+	$(PYTHON) doc/record_tables.py "$(RECORD_COMMIT)"
+	$(PYTHON) doc/plots/wake_table.py "$(RECORD_COMMIT)" summary > doc/tables/wake_char.rst
+	$(PYTHON) doc/plots/wake_table.py "$(RECORD_COMMIT)" codes > doc/tables/wake_char_codes.rst
 
 # doc/response.png, doc/step.png and doc/f0_error.png, from make outside-ci and make signoff
 datasheet-plots:

@@ -51,7 +51,7 @@ XMKP vbcp vbcp rp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 XRP vdd rp vss sky130_fd_pr__res_high_po w=1 l=90
 
 * hold line for the quasi-floating gates, active low
-* Low in power-down and for about 20 us after pd falls, while 0.5 uA from the reference
+* Low in power-down and for well over 10 us after pd falls, while 0.5 uA from the reference
 * discharges hd. The gates are released only once the ladder has settled, because a gate
 * released while gn still moves keeps the offset for milliseconds.
 * switches at minimum length

@@ -24,7 +24,11 @@ Every figure below is untrimmed, with a 100 ohm source, a 2 pF load and the
 input biased at vcm, and says where it comes from: the model, or the
 transistors with both conveyors as the drawn conveyor's extracted netlist
 (capacitance only) and the bias cell, the R0 bank and the ladder's passives
-from their schematics. The five corners are:
+from their schematics. The specification table comes from ``make test`` at
+commit 6b3d67c. Every other table and plot comes from the runs kept outside CI,
+made with the make target named beside it at commit 9bcfba1 (the crossings at
+897bcdb), and Runs outside CI (doc/outside_ci.rst) describes each run. The
+later commits change no circuit or bench. The five corners are:
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +148,7 @@ Code table
 ==========
 
 f0 is the -3 dB frequency at tt from the ac bench (``make test`` at commit
-f324253). R0 is the termination's nominal value.
+6b3d67c). R0 is the termination's nominal value.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +218,9 @@ Specification
 
 Every row of the specification, from ``make test`` (``signoff run
 signoff/nippy_tune.toml``). Each worst figure is over the five corners, and the
-mismatch row runs 40 fixed-seed samples at ss_cold and at ss_cold_rclow.
+mismatch row runs 40 fixed-seed samples at ss_cold and at ss_cold_rclow. Source
+"extracted conveyor" means transistors, with both conveyors as the drawn
+conveyor's extracted netlist and the rest from schematics.
 
 .. include:: results_table.rst
 
@@ -224,4 +230,129 @@ checks zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
 LVS match and an X-loop phase margin of at least 55 degrees for one conveyor
 loaded as in the filter.
 
-FIGURES
+Frequency response
+==================
+
+The response for every code at tt (``make outside-ci``, the response run):
+
+.. image:: response.png
+
+The cutoff's error against N times the code-1 cutoff (the code ratio), and
+against N times 98 kHz, at the five corners, from the ac bench of ``make test``
+at commit 6b3d67c:
+
+.. image:: f0_error.png
+
+The code ratio stays within 3.3% at every corner. The absolute cutoff follows
+the res_high_po resistors: at code 1 it spans 82.0 kHz (ff_hot) to 120.4 kHz
+(ss_cold_rclow). The gain at ten times f0, against the gain at 1 kHz, is
+-41.2 dB at code 1, -40.7 dB at code 4 and -36.8 dB at code 15 at tt. At
+code 15 the passband gain is about 0.2 dB below code 1's, because the 100 ohm
+source divides with R0 (3.7 kOhm at code 15). Far above the cutoff the
+response has a notch, near 5 MHz at code 1, and comes back to about -70 dB at
+30 MHz.
+
+.. include:: tables/response.rst
+
+Step response
+=============
+
+A 100 mV input step at codes 1, 4 and 15 (``make outside-ci``, the step run):
+
+.. image:: step.png
+
+.. include:: tables/step.rst
+
+The overshoot is 4 to 6% and the output settles to 1% within 12.2 us at code
+1, 3.0 us at code 4 and 0.8 us at code 15.
+
+Power-down and wake-up
+======================
+
+While pd is high the bias is off, ibias is open, and out and the integrator
+node are held at vcm. The supply current powered down is in the specification
+table. After pd falls, the bias lines settle within a few microseconds, the
+quasi-floating gates are held at their bias for 12 to 18 us, and the ladder
+settles from the parked state. The wake-up was run at every code, with the input
+200 mV above and below vcm, at the five corners (``make -j5 wake-char``):
+
+.. image:: wake_up.png
+
+.. include:: tables/wake_char.rst
+
+Every code settles to within 2 mV of its final value within 14.5 us of pd
+falling, and to within 0.1% of its step within 22.3 us, at every corner and
+both input levels. The error from 40 us on is at most 0.10 mV. The output parks
+at vcm within 0.4 us of pd rising. A residue under 0.1 mV then decays with the
+pseudo-resistors' time constant, which is milliseconds at -40 C (the wake_tail
+run in Runs outside CI).
+
+DC input range and output offset
+================================
+
+The filter passes DC, with a gain of 0.992 to 0.999 from the input pin at vcm
+(code 4). The input range is where that gain stays within 1% of its value at
+vcm (``make outside-ci``, the dc_range run). The follower is class A at DC, so
+the range above vcm is the narrower one at four of the five corners, down to
+151 mV at ss_hot. Below vcm it is at least 227 mV (ss_cold).
+
+.. include:: tables/dc_range.rst
+
+Output offset, output less vcm with the input at vcm, in mV (``make
+outside-ci``, the offset run):
+
+.. include:: tables/offset.rst
+
+Supply rejection
+================
+
+Gain from vdd to out in dB, with the ripple also on ibias and on the high code
+pins (``make outside-ci``, the psrr run):
+
+.. include:: tables/psrr.rst
+
+Supply current
+==============
+
+Current into vdd and ibias in uA at every code, input at vcm (``make
+outside-ci``, the supply_codes run):
+
+.. include:: tables/supply_codes.rst
+
+Noise
+=====
+
+The integrated output noise to 1.5 MHz at code 15 is a ``.noise`` estimate.
+The model bench of ``make -j5 model-codes`` splits it by contributor from the
+conveyors' own ``.noise`` block runs, beside the transistors' figure:
+
+.. include:: model_noise.rst
+
+The stretch row of 60 uVrms is missed at every corner, with 124 to 188 uVrms.
+The largest contributor at every corner is conveyor 1's Z+ current noise, which
+acts as a series voltage R1 i / N in the inductor, and reaches the output with
+the banks' gain. The model's total agrees with the transistors within 3%.
+
+Mismatch
+========
+
+The CI mismatch row draws every device. Beyond it, ``make -j2
+model-histogram`` fits each summing bank's unit mismatch at both slow and cold
+corners and puts 4000 draws of the banks through the model:
+
+.. image:: ratio_histogram_ss_cold.png
+
+.. include:: tables/histogram.rst
+
+At ss_cold, where the code ratio is 3.17% without mismatch, 99.98% of the draws
+stay within the 5% row. At ss_cold_rclow all do. The CI row's own 40 samples
+draw every device and all meet the ratio and peaking rows at both corners.
+
+Area
+====
+
+The drawn conveyor (``make layout``, build/layout/dvcc.gds) measures 18,956
+um2 in signoff's report of ``make test``. The bias cell, the R0 bank, C0, C2 and
+the ladder's resistors are not drawn yet, so the macro's area is not known.
+
+.. image:: dvcc_layout.png

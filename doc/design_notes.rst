@@ -58,8 +58,8 @@ constant (0.26 mV after 1 ms at ss_hot, 0.30 mV after 3 ms at ss_cold, the
 wake_tail run at code 4). The hold line released the quasi-floating gates
 about 9 us after pd fell, while the ladder was still settling, so each gate
 took a share of gn's last move and kept it. The hold current is now 0.5 uA,
-which releases the gates about 20 us after pd falls, once the ladder has
-settled. The same case then reads 0.002 mV at ss_hot and 0.08 mV at ss_cold,
+which releases the gates 12 to 18 us after pd falls (bias-lines run), once the
+ladder has settled. The same case then reads 0.002 mV at ss_hot and 0.08 mV at ss_cold,
 and every code reaches 0.1% of its step within 21 us at ss_cold
 (wake_char runs of a scratch copy at ss_hot and ss_cold).
 

@@ -1,14 +1,96 @@
 Runs outside CI
 ===============
 
-These runs are too long for CI or answer one question once. Each section
-gives the command that made it. ``runs/outside_ci.toml`` simulates both
-conveyors as the drawn conveyor's extracted netlist, with the bias cell, the
-R0 bank and the passives from their schematics, at the five corners of the
-locked limits. ``runs/crossings.toml`` and the X-current run use the schematic
-conveyor: the crossings because they check the design before it is drawn,
-and the X-current run because it probes the output pair's devices by name.
-All figures are from commit 32811dd.
+These runs are too long for CI or answer one question once. Each section gives
+the make target that made it, and every table in doc/tables/ is generated from
+the run folders by ``make record-tables``, with the commit the runs were made
+at in its first line. Every run here was made at commit 9bcfba1, and the
+crossings at 897bcdb, which differs only in the Makefile. The later commits
+change no circuit or bench. ``runs/outside_ci.toml`` simulates both conveyors as the
+drawn conveyor's extracted netlist, with the bias cell, the R0 bank and the
+passives from their schematics, at the five corners of the locked limits.
+``runs/bias_lines.toml`` simulates the bias cell alone, ``runs/wake_char.toml``
+the whole filter as in CI, and ``runs/crossings.toml`` and the X-current run
+use the schematic conveyor: the crossings because they check the design away
+from the drawn netlist, and the X-current run because it probes the output
+pair's devices by name. The datasheet summarizes these results for an
+integrator.
+
+Bias lines
+----------
+
+``make -j5 bias-lines`` runs ``benches/bias_lines.spice``: the bias cell fed
+from the tile's PMOS mirror, each line loaded as in the filter (eight DDA tails
+of four 6/2 fingers under input devices at vcm, and two quasi-floating gate
+loads with a cascoded PMOS unit), at vdd = 1.62 to 1.98 V within each corner.
+Line voltages are in volts.
+
+.. include:: tables/bias_lines.rst
+
+Over every corner and supply the DDA tail carries 2.975 to 3.034 times the
+ibias current, and the reference's drain sits 13 to 18 mV below the tails' own
+drains, which it follows from 0.28 V at ss_cold to 0.38 V at ff_hot. The ibias
+pin itself reads 9.78 uA at ss_cold and 1.62 V, because the tile's PMOS mirror
+loses headroom there. At that corner vbcp sits at 0.084 V, where its sink is in
+triode, and vbq sits within a few millivolts of vss, so the pseudo-resistors
+conduct least at slow and cold.
+
+The same run starts the cell from power-down at the corner's own supply, with
+pd falling at 10 us. Each line counts as settled once it stays within 1 mV of
+its operating point, and the times are from pd falling.
+
+.. include:: tables/bias_startup.rst
+
+Every line settles within 3.7 us. The hold line releases the quasi-floating
+gates 12 to 18 us after pd falls, once the lines and the ladder have settled.
+
+Wake-up characterization
+------------------------
+
+``make -j5 wake-char`` runs ``benches/wake_char.spice`` at every code, with the
+input 200 mV above and 200 mV below vcm, at the five corners. Each code starts
+parked, pd falls at 20 us and rises again at 120 us. The settled value is the
+active operating point at that code, so a ladder that ran to a rail would never
+read as settled. The 0.1% band is 0.1% of the step, about 0.2 mV. The park time
+is from pd rising until the output stays within 2 mV of vcm. A time that never
+came within the run is printed as the run's window, and the code is listed as
+failed.
+
+.. include:: tables/wake_char.rst
+
+Every code settles to within 2 mV and to within 0.1% of its step at every
+corner and both input levels, and parks within 0.4 us of pd rising. The worst
+time to 2 mV is 14.5 us (ff_hot, code 1, input above vcm), against the wake
+row's 40 us, and the worst error from 40 us is 0.10 mV (ss_cold_rclow, code 5,
+input below vcm). Code 1 is the slowest, since its ladder is the slowest.
+The error at 40 us, per code:
+
+.. include:: tables/wake_char_codes.rst
+
+The slow part of the wake is set by the pseudo-resistors that return the
+quasi-floating gates to gp. ``make outside-ci`` runs
+``benches/wake_tail.spice`` at ss_cold and ss_hot: code 4, the input 200 mV
+below vcm, for 3 ms. The table gives the output less its operating point.
+
+.. include:: tables/wake_tail.rst
+
+What remains after the ladder has settled is under 0.1 mV and falls slowly,
+by a fifth over 3 ms at ss_cold, where the pseudo-resistors conduct least.
+Before the hold line released the gates after the ladder had settled, the
+same run read 1.48 mV at 60 us at ss_hot (design notes).
+
+Wake from the parked state at code 15
+-------------------------------------
+
+``make outside-ci`` runs the CI wake bench at code 15 (``--at code=15``), with
+the input 200 mV above vcm. With conveyor 2's outputs swapped the element would
+be a negative inductor and the output would run to a rail, so this run shows
+the ladder's sign at the fastest code.
+
+.. include:: tables/wake_code15.rst
+
+The settled output lies below 1.2 V by the divider of the 100 ohm source and R0
+(about 3.7 kOhm at code 15) and by the output offset.
 
 Class-AB follower
 -----------------
@@ -19,199 +101,41 @@ from 0.7 to 1.3 V. The table gives the drain current of one unit of each half
 of conveyor 2's output pair, which is two units, so the X current is twice the
 difference of the two.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - NMOS unit, 20 kHz (uA)
-     - PMOS unit, 20 kHz (uA)
-     - X current, 20 kHz (uA)
-     - NMOS unit, DC (uA)
-     - PMOS unit, DC (uA)
-   * - ss_cold
-     - 6.3 to 11.8
-     - 7.0 to 11.3
-     - -9.6 to +9.9
-     - 4.0 to 13.9
-     - 8.97 to 9.08
-   * - ss_hot
-     - 5.6 to 12.4
-     - 6.3 to 11.5
-     - -12.1 to +11.8
-     - 2.9 to 15.1
-     - 8.80 to 9.06
+.. include:: tables/xcurrent.rst
 
 At 20 kHz both halves carry the signal in opposite phase. At DC the PMOS half
 stays within a few tenths of a microamp of its bias, because the
-quasi-floating gate returns to gp through the pseudo-resistor, so the
-follower is class A at DC and the NMOS half alone carries the DC input.
+quasi-floating gate returns to gp through the pseudo-resistor, so the follower
+is class A at DC and the NMOS half alone carries the DC input.
 
-The same command runs the tran bench with a 600 mVpp tone at ss_cold and
-ss_hot (``--at tone=0.3``), twice the tone of the THD row. On the class-A first
-cut the same tone gave -15.8 dBc at ss_cold and -19 dBc at ss_hot.
+The same target runs the tran bench with a 600 mVpp tone at ss_cold and ss_hot
+(``--at tone=0.3``), twice the tone of the THD row.
 
-.. list-table::
-   :header-rows: 1
+.. include:: tables/tran_600mv.rst
 
-   * - Corner
-     - THD (dBc)
-     - Gain (dB)
-   * - ss_cold
-     - -46.7
-     - -0.07
-   * - ss_hot
-     - -39.0
-     - -0.23
-
-ss_hot misses the THD row's -40 dBc by 1 dB at this tone, which the row does
-not ask for (the run prints it as missed).
+ss_hot misses the THD row's -40 dBc at this tone, which the row does not ask
+for (the run prints it as missed).
 
 Input range
 -----------
 
-``make outside-ci`` runs ``benches/dc_range.spice``: code 4, the input swept
-at DC from 0.6 to 1.4 V. The range is where the incremental gain from the
-input pin to the output stays within 1% of its value at vcm.
+``make outside-ci`` runs ``benches/dc_range.spice``: code 4, the input swept at
+DC from 0.6 to 1.4 V. The range is where the incremental gain from the input
+pin to the output stays within 1% of its value at vcm.
 
-.. list-table::
-   :header-rows: 1
+.. include:: tables/dc_range.rst
 
-   * - Corner
-     - Gain at vcm
-     - Range above vcm (mV)
-     - Range below vcm (mV)
-   * - tt
-     - 0.9944
-     - 271
-     - 337
-   * - ss_cold
-     - 0.9983
-     - 234
-     - 352
-   * - ff_hot
-     - 0.9923
-     - 204
-     - 357
-   * - ss_cold_rclow
-     - 0.9974
-     - 295
-     - 338
-   * - ss_hot
-     - 0.9912
-     - 155
-     - 389
-
-On the class-A first cut the range above vcm was 170 mV at ss_hot. The
-class-AB follower is class A at DC, and its range above vcm at ss_hot is
-155 mV. What bends the gain there first was not traced. The PMOS half alone
-cannot be the limit, since conveyor 2 needs about 6 uA of its 18 uA at that
-level.
+The class-AB follower is class A at DC, and its range above vcm is narrowest
+at ss_hot. What bends the gain there first was not traced. Below vcm the range
+is narrowest at ss_cold, and what limits it there was not traced either.
 
 Output offset
 -------------
 
 ``make outside-ci`` runs ``benches/offset.spice``: the output less vcm with the
-input at vcm, from an operating point at every code. Figures in mV:
+input at vcm, from an operating point at every code. Figures in mV.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - tt
-     - ss_cold
-     - ff_hot
-     - ss_cold_rclow
-     - ss_hot
-   * - 1
-     - -5.5
-     - 4.6
-     - -14.8
-     - 4.9
-     - 0.4
-   * - 2
-     - -5.6
-     - 4.3
-     - -14.8
-     - 4.6
-     - 0.3
-   * - 3
-     - -5.8
-     - 4.0
-     - -14.9
-     - 4.3
-     - 0.1
-   * - 4
-     - -5.9
-     - 3.7
-     - -14.9
-     - 4.0
-     - -0.1
-   * - 5
-     - -6.1
-     - 3.4
-     - -14.9
-     - 3.8
-     - -0.3
-   * - 6
-     - -6.2
-     - 3.1
-     - -15.0
-     - 3.5
-     - -0.4
-   * - 7
-     - -6.4
-     - 2.9
-     - -15.1
-     - 3.2
-     - -0.6
-   * - 8
-     - -6.6
-     - 2.6
-     - -15.1
-     - 2.9
-     - -0.8
-   * - 9
-     - -6.7
-     - 2.3
-     - -15.1
-     - 2.7
-     - -1.0
-   * - 10
-     - -6.9
-     - 2.0
-     - -15.2
-     - 2.4
-     - -1.1
-   * - 11
-     - -7.0
-     - 1.7
-     - -15.3
-     - 2.1
-     - -1.3
-   * - 12
-     - -7.2
-     - 1.4
-     - -15.3
-     - 1.8
-     - -1.5
-   * - 13
-     - -7.3
-     - 1.2
-     - -15.4
-     - 1.6
-     - -1.7
-   * - 14
-     - -7.5
-     - 0.9
-     - -15.4
-     - 1.3
-     - -1.8
-   * - 15
-     - -7.6
-     - 0.6
-     - -15.5
-     - 1.0
-     - -2.0
+.. include:: tables/offset.rst
 
 The offset is the input stages' systematic offset, which follows the level of
 the X driver's gate line against the mirror's diode (design notes).
@@ -224,96 +148,53 @@ which also feeds the bench's ibias mirror and the code drivers, and the gain
 from vdd to out at codes 1 and 15. Figures in dB; worst is the largest gain
 from 1 kHz to 30 MHz.
 
-.. list-table::
-   :header-rows: 1
+.. include:: tables/psrr.rst
 
-   * - Corner
-     - Code 1, 1 kHz
-     - Code 1, 100 kHz
-     - Code 1, worst
-     - Code 15, 1 kHz
-     - Code 15, 1 MHz
-     - Code 15, worst
-   * - tt
-     - -35.6
-     - -34.8
-     - -34.4
-     - -35.5
-     - -32.5
-     - -30.9
-   * - ss_cold
-     - -33.6
-     - -31.6
-     - -30.8
-     - -30.9
-     - -31.4
-     - -30.7
-   * - ff_hot
-     - -37.5
-     - -38.8
-     - -37.5
-     - -38.3
-     - -32.8
-     - -31.3
-   * - ss_cold_rclow
-     - -33.4
-     - -30.7
-     - -30.7
-     - -31.2
-     - -31.1
-     - -31.1
-   * - ss_hot
-     - -33.6
-     - -31.4
-     - -31.4
-     - -33.4
-     - -31.5
-     - -30.5
+Input cascodes, tried and not kept (design notes), took the rejection to -36 to
+-40 dB at tt and ss_cold on the schematic, so most of what remains enters
+through the input devices, whose drains sit at the mirror's diode level on one
+side, which follows vdd, and at the X driver's gate level on the other.
 
-Input cascodes, tried and not kept (design notes), took the rejection to -36
-to -40 dB at tt and ss_cold on the schematic, so most of what remains enters
-through the input devices, whose drains sit at the mirror's diode level on
-one side, which follows vdd, and at the X driver's gate level on the other.
+Supply current at every code
+----------------------------
 
-Wake from the parked state at code 15
--------------------------------------
+``make outside-ci`` runs ``benches/supply_codes.spice``: the current into vdd
+and ibias from an operating point at every code, input at vcm. Figures in uA.
 
-``make outside-ci`` runs the wake bench at code 15 (``--at code=15``).
-The input is held 200 mV above vcm, pd falls at 20 us, and the ladder starts
-from the parked state, out and c2 at vcm. With conveyor 2's outputs swapped
-the element would be a negative inductor and the output would run to a rail,
-so this run shows the ladder's sign at the fastest code.
+.. include:: tables/supply_codes.rst
 
-.. list-table::
-   :header-rows: 1
+Each code step adds one unit's copies to both conveyors' banks and to conveyor
+2's Z- path, so the current rises in equal steps.
 
-   * - Corner
-     - Settled output (V)
-     - Time to within 2 mV (us)
-     - Error from 40 us (mV)
-   * - tt
-     - 1.1859
-     - 3.77
-     - 0.0011
-   * - ss_cold
-     - 1.1960
-     - 4.61
-     - 0.2447
-   * - ff_hot
-     - 1.1777
-     - 3.94
-     - 0.0227
-   * - ss_cold_rclow
-     - 1.1953
-     - 3.50
-     - 0.2869
-   * - ss_hot
-     - 1.1897
-     - 3.54
-     - 0.0303
+Step response
+-------------
 
-The settled output lies below 1.2 V by the divider of the 100 ohm source and
-R0 (about 3.7 kOhm at code 15) and by the output offset.
+``make outside-ci`` runs ``benches/step.spice`` at tt, ss_cold and ss_hot: a
+100 mV input step with a 10 ns edge at codes 1, 4 and 15, from the operating
+point. The settle time is from the step until the output stays within 1% of
+its step.
+
+.. include:: tables/step.rst
+
+The overshoot is 4 to 6%, a little above an ideal Butterworth response's
+4.3%, although the AC peaking is under 0.1 dB. At code 15 the step settles at
+about 97 mV rather than 100 mV, because the 100 ohm source divides with R0,
+which is 3.7 kOhm at code 15.
+
+Response and stopband
+---------------------
+
+``make outside-ci`` runs ``benches/response.spice`` at tt: the magnitude of
+out/src at every code from 1 kHz to 30 MHz, for doc/response.png, f0 as the ac
+bench reads it, and the gain at ten times f0 against the gain at 1 kHz.
+
+.. include:: tables/response.rst
+
+At ten times f0 the gain is 41.2 dB below its 1 kHz value at code 1 and
+36.8 dB below at code 15, against 40 dB for an ideal second-order response.
+Above the stopband the response shows a notch near 5 MHz at code 1, which moves
+up with code, after which the response rises again to about -70 dB at
+30 MHz.
 
 Input stage transfer
 --------------------
@@ -323,79 +204,66 @@ pair balanced at vcm, y1 swept from 0.5 to 1.5 V and the output held at
 0.85 V. Gm is the slope of the output current, and the range is where Gm has
 fallen to half of its value at balance.
 
-.. list-table::
-   :header-rows: 1
+.. include:: tables/dda_transfer.rst
 
-   * - Corner
-     - Gm at balance (uS)
-     - Half-Gm range (mV)
-   * - tt
-     - 179
-     - -321 to +348
-   * - ss_cold
-     - 179
-     - -315 to +345
-   * - ff_hot
-     - 156
-     - -364 to +393
-   * - ss_cold_rclow
-     - 211
-     - -275 to +288
-   * - ss_hot
-     - 182
-     - -314 to +337
+Model at every code
+-------------------
+
+``make -j5 model-codes`` runs the model bench at the five corners and writes
+the model's f0 and Q for every code (doc/model_codes.rst), and the output noise
+at code 15 by contributor beside the transistors' ``.noise`` figure
+(doc/model_noise.rst).
+
+.. include:: model_codes.rst
+
+.. include:: model_noise.rst
+
+The model agrees with the transistors within 0.7% at code 15 at every corner.
+Conveyor 1's Z+ noise, which acts as a series voltage in the inductor, is the
+largest contributor at every corner.
+
+Code-ratio histogram
+--------------------
+
+``make -j2 model-histogram`` runs the conveyor block of the model bench with
+60 fixed-seed mismatch samples at ss_cold and at ss_cold_rclow, and fits each
+bank's unit mismatch from the spread of its four bits: bit k of 2^k units
+varies as 4^k times the shared part plus 2^k times each unit's own. It then
+draws 4000 sets of 15 units for each bank of both conveyors, puts them in the
+model at that corner, and takes the worst code ratio over codes 2, 4, 8 and 15
+(doc/ratio_histogram_ss_cold.png and doc/ratio_histogram_ss_cold_rclow.png).
+Only the banks' own mismatch is drawn; the input stages' offsets and the X
+loops' mismatch are not, so the CI mismatch row, which draws everything, is the
+sign-off figure.
+
+.. include:: tables/histogram.rst
+
+At ss_cold the nominal code ratio is 3.17%, and the banks' mismatch adds a
+spread of 0.50%: 99.98% of the draws stay within the 5% row and the worst
+reads 5.02%. At ss_cold_rclow 100% stay within 5%. The CI mismatch row, 40
+samples with every device drawn, reads 1.7 to 4.3% at ss_cold and 0.3 to 2.6%
+at ss_cold_rclow (``make test`` at commit 6b3d67c).
 
 Code 0 with pd low
 ------------------
 
 ``make outside-ci`` runs ``benches/code0.spice``: code 0 with pd low for
 100 us, then pd high, code 1 written at 110 us and pd low at 120 us, with the
-input 200 mV above vcm.
+input 200 mV above vcm. The last column is the error from 40 us after pd falls
+against the operating point at code 1.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - out at 99 us (V)
-     - c2 at 99 us (V)
-     - Supply at code 0 (uA)
-     - Error from 40 us after pd falls (mV)
-   * - tt
-     - 1.162
-     - 0.857
-     - 294
-     - 0.0063
-   * - ss_cold
-     - 1.092
-     - 0.836
-     - 280
-     - 0.0035
-   * - ff_hot
-     - 0.110
-     - 0.036
-     - 299
-     - 0.0492
-   * - ss_cold_rclow
-     - 1.092
-     - 0.836
-     - 280
-     - 0.0048
-   * - ss_hot
-     - 0.655
-     - 0.127
-     - 285
-     - 0.0054
+.. include:: tables/code0.rst
 
 With code 0 and pd low nothing holds out and c2, and they drift to levels
-that depend on the corner while the macro draws about 290 uA. After pd high,
+that depend on the corner while the macro draws about 300 uA. After pd high,
 code 1 and pd low, the output settles as in the wake row. Code 0 is therefore
 valid only with pd high.
 
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs the ac, xloop, wake, tran and dda_transfer benches on
-the schematic conveyor at six crossings that the specified ranges allow and
+``make -j6 crossings`` runs the ac, xloop, wake, tran and dda_transfer benches
+on the schematic conveyor at six crossings that the specified ranges allow and
 the five corners leave out:
 
 .. list-table::
@@ -437,65 +305,7 @@ the five corners leave out:
      - 85
      - low
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - f0 code 1 (kHz)
-     - Code ratio (%)
-     - Phase margin (deg)
-     - THD (dBc)
-     - Gain (dB)
-     - Wake error (mV)
-     - Half-Gm range (mV)
-   * - ss_cold_hv
-     - 89.5
-     - 3.41
-     - 62.1
-     - -63.9
-     - -0.08
-     - 0.013
-     - -312 to +350
-   * - ff_hot_lv
-     - 110.4
-     - 2.89
-     - 72.3
-     - -53.8
-     - -0.20
-     - 0.073
-     - -318 to +336
-   * - ss_hot_rchigh
-     - 85.6
-     - 1.45
-     - 67.2
-     - -51.4
-     - -0.13
-     - 0.092
-     - -355 to +396
-   * - ff_cold_rclow
-     - 115.3
-     - 1.02
-     - 67.4
-     - -65.3
-     - -0.13
-     - 0.010
-     - -272 to +293
-   * - fs_hot
-     - 112.7
-     - 3.58
-     - 72.6
-     - -55.4
-     - -0.18
-     - 0.003
-     - -310 to +340
-   * - sf_hot
-     - 112.8
-     - 2.45
-     - 72.6
-     - -60.9
-     - -0.14
-     - 0.205
-     - -322 to +333
+.. include:: tables/crossings.rst
 
 Every row of the specification that these benches measure is met at every
 crossing. The code-15 cutoff is a typical figure only, so its row is not read

@@ -84,7 +84,8 @@ def restructured(commit, rows):
         "     - Source",
     ]
     for row in rows:
-        lines.append(f"   * - {row['Row']}")
+        # a bare bar would open a substitution
+        lines.append(f"   * - {row['Row']}".replace("|", "\\|"))
         for cell in (f"{row['Limit']} {row['Unit']}".strip(), worst(row), row["Where"], row["Status"],
                      SOURCE.get(row["Row"], DEFAULT_SOURCE)):
             lines.append(f"     - {cell}" if cell else "     -")

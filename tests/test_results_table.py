@@ -30,6 +30,7 @@ def test_table_known_answer(tmp_path):
     assert "| not measured |" in block
     assert "model against extracted conveyor" in block
     assert "commit abc1234" in block
+    assert "   * - Worst \\|f0(N)/(N f0(1)) - 1\\|" in results_table.restructured("abc1234", rows)
 
 
 def test_garbled_table_fails(tmp_path):
