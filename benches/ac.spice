@@ -6,7 +6,7 @@ nippy_tune cutoff and peaking over codes 1 to 15
 .option num_threads=1
 
 * input through the 100 ohm source, output load
-Vin src 0 dc 1.0 ac 1
+Vin src 0 dc {vcm_level} ac 1
 Rsrc src in 100
 Cload out 0 2p
 
@@ -21,27 +21,21 @@ save v(out) v(src)
 * f0 is where out/src falls 3 dB below its gain at the lowest sweep frequency
 let f0 = vector(16)
 let peaking = vector(16)
-let code = 1
-while code <= 15
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8)
-  alter ecode0 gain = $&bit0
-  alter ecode1 gain = $&bit1
-  alter ecode2 gain = $&bit2
-  alter ecode3 gain = $&bit3
+let n = 1
+while n <= 15
+  alterparam code = $&n
+  reset
   ac dec 50 1k 30meg
   let gain = db(v(out)/v(src))
   let gain = gain - gain[0]
   meas ac f3db when gain=-3
-  let f0[code] = f3db
-  let peaking[code] = vecmax(gain)
+  let f0[n] = f3db
+  let peaking[n] = vecmax(gain)
   let f0_khz = f3db/1e3
-  let peak_db = peaking[code]
-  echo "code $&code f0 $&f0_khz kHz peaking $&peak_db dB"
+  let peak_db = peaking[n]
+  echo "code $&n f0 $&f0_khz kHz peaking $&peak_db dB"
   destroy
-  let code = code + 1
+  let n = n + 1
 end
 
 * figures

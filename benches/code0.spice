@@ -5,8 +5,8 @@ nippy_tune code 0 with pd low, then the valid sequence: pd high, code 1, pd low
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
 
-* input held at 1.2 V through the 100 ohm source, output load
-Vin src 0 dc 1.2
+* input held 200 mV above vcm through the 100 ohm source, output load
+Vin src 0 dc {vcm_level + 0.2}
 Rsrc src in 100
 Cload out 0 2p
 

@@ -9,7 +9,12 @@ X-loop stability of one conveyor, loaded as conveyor 2 in the filter, codes 1 an
 
 * Both copies are the same conveyor, one with Middlebrook's voltage injection and one with
 * the current injection, so both come out of one AC run.
-.subckt conveyor_copy vdd vcm pd code0 code1 code2 code3 vac=0 iac=0
+.subckt conveyor_copy vdd pd code0 code1 code2 code3 vac=0 iac=0
+* each copy has its own vcm source, since copies that shared one would couple through its
+* resistance and break the injection
+Vcm vcm_source 0 {vcm_level}
+Rvcm vcm_source vcm 50
+
 * each copy has its own 10 uA from the tile's mirror
 XIB ibias vdd tile_ibias
 XBIAS ibias pd vcm n2 vcm vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
@@ -21,7 +26,7 @@ XRX x vcm 0 x_resistor
 XCC gn 0 gate_line_cap
 
 * Z- into the source side, Z+ into the output with C0, the load and the R0 bank
-Vin src 0 1.0
+Vin src 0 {vcm_level}
 Rs src n1 100
 XC0 n2 0 shunt_c0
 Cl n2 0 2p
@@ -32,11 +37,11 @@ Vi xs x dc 0 ac {vac}
 Ii 0 x dc 0 ac {iac}
 .ends conveyor_copy
 
-* the fixture's ibias pin is left open, since each copy has its own mirror
+* the fixture's ibias and vcm pins are left open, since each copy has its own
 Vpd pd_drive 0 dc 0
 
-XV vdd vcm pd code0 code1 code2 code3 conveyor_copy vac=1
-XI vdd vcm pd code0 code1 code2 code3 conveyor_copy iac=1
+XV vdd pd code0 code1 code2 code3 conveyor_copy vac=1
+XI vdd pd code0 code1 code2 code3 conveyor_copy iac=1
 
 .control
 save v(xv.x) v(xv.xs) i(v.xi.vi)

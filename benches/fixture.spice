@@ -10,7 +10,12 @@ XMM ibias ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * supplies, metered at the macro
 Vdd vdd 0 {vdd}
 Vidd vdd vdd_dut 0
-Vcm vcm 0 1.0
+
+* vcm from the tile's buffer, at the largest source resistance the macro allows
+* R0 and the X resistors return their signal current here, and the conveyors sense vcm.
+.param vcm_level = 1.0
+Vcm vcm_source 0 {vcm_level}
+Rvcm vcm_source vcm 50
 XIB mirror vdd tile_ibias
 Vibias mirror ibias 0
 

@@ -7,7 +7,12 @@ Conveyor parameters for the model, loaded as in the filter, codes 1 2 4 8 15
 
 * The copies are the same conveyor with its own bias, and differ only in the source that is
 * driven, so every transfer comes out of one AC run.
-.subckt conveyor_copy vdd vcm pd code0 code1 code2 code3 ay1=0 ay2=0 ax=0 azp=0 azn=0
+.subckt conveyor_copy vdd pd code0 code1 code2 code3 ay1=0 ay2=0 ax=0 azp=0 azn=0
+* each copy has its own vcm source, since copies that shared one would couple through its
+* resistance
+Vcm vcm_source 0 {vcm_level}
+Rvcm vcm_source vcm 50
+
 XIB ibias vdd tile_ibias
 XBIAS ibias pd vcm vcm vcm vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
 XC y1 y2 x x gn zp zn vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd 0 dvcc
@@ -28,11 +33,11 @@ Vzn zn vcm dc 0 ac {azn}
 .ends conveyor_copy
 
 Vpd pd_drive 0 dc 0
-XY1 vdd vcm pd code0 code1 code2 code3 conveyor_copy ay1=1
-XY2 vdd vcm pd code0 code1 code2 code3 conveyor_copy ay2=1
-XX vdd vcm pd code0 code1 code2 code3 conveyor_copy ax=1
-XZP vdd vcm pd code0 code1 code2 code3 conveyor_copy azp=1
-XZN vdd vcm pd code0 code1 code2 code3 conveyor_copy azn=1
+XY1 vdd pd code0 code1 code2 code3 conveyor_copy ay1=1
+XY2 vdd pd code0 code1 code2 code3 conveyor_copy ay2=1
+XX vdd pd code0 code1 code2 code3 conveyor_copy ax=1
+XZP vdd pd code0 code1 code2 code3 conveyor_copy azp=1
+XZN vdd pd code0 code1 code2 code3 conveyor_copy azn=1
 
 .control
 set num_threads=1
@@ -42,14 +47,8 @@ save v(xy1.x) i(v.xy1.vr) i(v.xy1.vy1) i(v.xy2.vy2) i(v.xy1.vzp) i(v.xy1.vzn) v(
 optran 1 1 1 0 10u 0
 
 foreach code 1 2 4 8 15
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit3 = floor($code/8)
-  alter ecode0 gain = $&bit0
-  alter ecode1 gain = $&bit1
-  alter ecode2 gain = $&bit2
-  alter ecode3 gain = $&bit3
+  alterparam code = $code
+  reset
 
   * 1 kHz for the gains, conductances and resistances, 1.5 MHz for the phases and capacitances
   * Z- draws from its node, so its current gain is the current into the pin.

@@ -8,7 +8,7 @@ nippy_tune at code 15 for the model: cutoff, Q and output noise on transistors
 .option sparse
 
 * input through the 100 ohm source, output load
-Vin src 0 dc 1.0 ac 1
+Vin src 0 dc {vcm_level} ac 1
 Rsrc src in 100
 Cload out 0 2p
 

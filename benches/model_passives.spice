@@ -6,11 +6,11 @@ Ladder passives for the model: C2 with rc, C0, the R0 bank at codes 1 and 15
 .option num_threads=1
 
 * each branch at vcm with 1 V of AC
-Vc2 c2 0 dc 1.0 ac 1
+Vc2 c2 0 dc {vcm_level} ac 1
 XI c2 0 integrator
-Vc0 out 0 dc 1.0 ac 1
+Vc0 out 0 dc {vcm_level} ac 1
 XC0 out 0 shunt_c0
-Vr0 r0 0 dc 1.0 ac 1
+Vr0 r0 0 dc {vcm_level} ac 1
 XR0 r0 vcm code0 code1 code2 code3 vdd 0 r0_bank
 
 Vpd pd_drive 0 dc 0

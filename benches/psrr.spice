@@ -6,7 +6,7 @@ nippy_tune supply rejection, vdd to out at codes 1 and 15
 .option num_threads=1
 
 * input at vcm through the 100 ohm source, output load
-Vin src 0 dc 1.0 ac 0
+Vin src 0 dc {vcm_level} ac 0
 Rsrc src in 100
 Cload out 0 2p
 

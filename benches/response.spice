@@ -6,7 +6,7 @@ nippy_tune magnitude response at codes 1 to 15
 .option num_threads=1
 
 * input through the 100 ohm source, output load
-Vin src 0 dc 1.0 ac 1
+Vin src 0 dc {vcm_level} ac 1
 Rsrc src in 100
 Cload out 0 2p
 
@@ -21,14 +21,8 @@ set wr_singlescale
 set wr_vecnames
 
 foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit3 = floor($code/8)
-  alter ecode0 gain = $&bit0
-  alter ecode1 gain = $&bit1
-  alter ecode2 gain = $&bit2
-  alter ecode3 gain = $&bit3
+  alterparam code = $code
+  reset
   ac dec 50 1k 30meg
 
   * f0 as the ac bench takes it, 3 dB below the gain at 1 kHz

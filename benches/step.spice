@@ -5,8 +5,8 @@ nippy_tune step response at codes 1, 4 and 15, 100 mV above vcm
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
 
-* input steps from vcm to 1.1 V at 1 us, 10 ns edge, through the 100 ohm source
-Vin src 0 dc 1.0 pwl(0 1.0 1u 1.0 1.01u 1.1)
+* input steps from vcm to 100 mV above it at 1 us, 10 ns edge, through the 100 ohm source
+Vin src 0 dc {vcm_level} pwl(0 {vcm_level} 1u {vcm_level} 1.01u {vcm_level + 0.1})
 Rsrc src in 100
 Cload out 0 2p
 
@@ -24,23 +24,21 @@ set wr_vecnames
 * switched off, so an operating point that fails stops the run instead of starting unsettled.
 optran 1 1 1 0 10u 0
 
-foreach code 1 4 15
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit3 = floor($code/8)
-  alter ecode0 gain = $&bit0
-  alter ecode1 gain = $&bit1
-  alter ecode2 gain = $&bit2
-  alter ecode3 gain = $&bit3
+* vcm_level, read from the fixture's source, since a .param is not visible here
+let vcm_v = @vcm[dc]
+let step_v = vcm_v + 0.1
 
-  * settled output at 1.1 V, from its own operating point
-  alter vin dc = 1.1
+foreach code 1 4 15
+  alterparam code = $code
+  reset
+
+  * settled output 100 mV above vcm, from its own operating point
+  alter vin dc = $&step_v
   op
   let out_final = v(out)
   set final_value = $&out_final
   destroy
-  alter vin dc = 1.0
+  alter vin dc = $&vcm_v
 
   * 15 periods of the nominal cutoff after the step, at least 1000 points a period
   let period = 1/(98e3*$code)

@@ -6,7 +6,7 @@ nippy_tune supply current at code 15 and in power-down
 .option num_threads=1
 
 * input at vcm through the 100 ohm source, output load
-Vin src 0 dc 1.0
+Vin src 0 dc {vcm_level}
 Rsrc src in 100
 Cload out 0 2p
 

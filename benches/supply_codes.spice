@@ -6,7 +6,7 @@ nippy_tune supply current at codes 1 to 15, input at vcm
 .option num_threads=1
 
 * input at vcm through the 100 ohm source, output load
-Vin src 0 dc 1.0
+Vin src 0 dc {vcm_level}
 Rsrc src in 100
 Cload out 0 2p
 
@@ -23,14 +23,8 @@ save i(vidd) i(vibias)
 optran 1 1 1 0 10u 0
 
 foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit3 = floor($code/8)
-  alter ecode0 gain = $&bit0
-  alter ecode1 gain = $&bit1
-  alter ecode2 gain = $&bit2
-  alter ecode3 gain = $&bit3
+  alterparam code = $code
+  reset
   op
 
   * vdd pin plus ibias pin

@@ -7,7 +7,7 @@ nippy_tune gain and distortion, 300 mVpp at 20 kHz, code 4
 .param tone = 0.15
 
 * sine of amplitude tone, 150 mV by default, around vcm through the 100 ohm source, output load
-Vin src 0 dc 1.0 sin(1.0 {tone} 20k)
+Vin src 0 dc {vcm_level} sin({vcm_level} {tone} 20k)
 Rsrc src in 100
 Cload out 0 2p
 

@@ -7,7 +7,7 @@ nippy_tune wake and park at codes 1 to 15, input at vcm + level
 .option num_threads=1
 
 * input through the 100 ohm source, output load
-Vin src 0 dc {1.0 + level}
+Vin src 0 dc {vcm_level + level}
 Rsrc src in 100
 Cload out 0 2p
 
@@ -24,17 +24,12 @@ save v(out)
 * A failed operating point must stop the run rather than fall back to a short transient.
 optran 1 1 1 0 10u 0
 
-let vcm_v = 1.0
+* vcm_level, read from the fixture's source, since a .param is not visible here
+let vcm_v = @vcm[dc]
 
 foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit3 = floor($code/8)
-  alter ecode0 gain = $&bit0
-  alter ecode1 gain = $&bit1
-  alter ecode2 gain = $&bit2
-  alter ecode3 gain = $&bit3
+  alterparam code = $code
+  reset
 
   * settled value, the active operating point as in the wake bench
   op

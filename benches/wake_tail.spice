@@ -5,8 +5,8 @@ nippy_tune slow tail of the wake, code 4, input 200 mV below vcm, 3 ms
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
 
-* input held at 0.8 V through the 100 ohm source, output load
-Vin src 0 dc 0.8
+* input held 200 mV below vcm through the 100 ohm source, output load
+Vin src 0 dc {vcm_level - 0.2}
 Rsrc src in 100
 Cload out 0 2p
 

@@ -6,7 +6,7 @@ nippy_tune conveyor 2 output halves against the input, 600 mVpp at 20 kHz and at
 .option num_threads=1
 
 * 300 mV sine around vcm through the 100 ohm source, output load
-Vin src 0 dc 1.0 sin(1.0 0.3 20k)
+Vin src 0 dc {vcm_level} sin({vcm_level} 0.3 20k)
 Rsrc src in 100
 Cload out 0 2p
 
@@ -36,7 +36,11 @@ set wr_vecnames
 wrdata xcurrent_tone.txt v(xdut.x2) in_n in_p
 
 * DC: the PMOS half sits at its bias, the NMOS half carries the signal
-dc vin 0.7 1.3 0.01
+* vcm_level, read from the fixture's source, since a .param is not visible here
+let vcm_v = @vcm[dc]
+let sweep_low = vcm_v - 0.3
+let sweep_high = vcm_v + 0.3
+dc vin $&sweep_low $&sweep_high 0.01
 let dc_n = @m.xdut.xl.xc2.xout.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
 let dc_p = @m.xdut.xl.xc2.xout.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let dc_n_min_ua = vecmin(dc_n)

@@ -7,8 +7,13 @@ X-loop stability of both conveyors, opened in place at codes 1 and 15
 * The loop is opened between each conveyor's x and its sense xs, with Middlebrook's
 * voltage and current injection. The four copies are identical but for which probe is
 * driven, so both injections of both loops come out of one AC run.
-.subckt filter_copy vdd vcm pd code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
-Vin src 0 1.0
+.subckt filter_copy vdd pd code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
+Vin src 0 {vcm_level}
+
+* each copy has its own vcm source, since copies that shared one would couple through its
+* resistance and break the injection
+Vcm vcm_source 0 {vcm_level}
+Rvcm vcm_source vcm 50
 Rs src in 100
 Cl out 0 2p
 
@@ -28,13 +33,13 @@ Vi2 x2s x2 dc 0 ac {vac2}
 Ii2 0 x2 dc 0 ac {iac2}
 .ends filter_copy
 
-* the fixture's ibias pin is left open, since each copy has its own mirror
+* the fixture's ibias and vcm pins are left open, since each copy has its own
 Vpd pd_drive 0 dc 0
 
-XV1 vdd vcm pd code0 code1 code2 code3 filter_copy vac1=1
-XI1 vdd vcm pd code0 code1 code2 code3 filter_copy iac1=1
-XV2 vdd vcm pd code0 code1 code2 code3 filter_copy vac2=1
-XI2 vdd vcm pd code0 code1 code2 code3 filter_copy iac2=1
+XV1 vdd pd code0 code1 code2 code3 filter_copy vac1=1
+XI1 vdd pd code0 code1 code2 code3 filter_copy iac1=1
+XV2 vdd pd code0 code1 code2 code3 filter_copy vac2=1
+XI2 vdd pd code0 code1 code2 code3 filter_copy iac2=1
 
 .control
 save v(xv1.x1) v(xv1.x1s) i(v.xi1.vi1) v(xv2.x2) v(xv2.x2s) i(v.xi2.vi2)

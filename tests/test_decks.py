@@ -256,7 +256,7 @@ C{k}s x{k}s 0 {self.csense}
 
 def fixture(loop1, loop2):
     return f"""\
-.subckt filter_copy vdd vcm pd code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
+.subckt filter_copy vdd pd code0 code1 code2 code3 vac1=0 iac1=0 vac2=0 iac2=0
 {loop1.spice(1)}{loop2.spice(2)}
 * probes
 Vi1 x1s x1 dc 0 ac {{vac1}}
@@ -437,8 +437,9 @@ def test_offset_no_operating_point(tmp_path):
 
 
 # dc_range
-# The stand-in loads the in pin with 100 ohm to vcm, so the pin moves half as far as the
-# source and a deck that reads the source is off by a factor of 2.
+# The stand-in loads the in pin with 100 ohm to a copy of vcm, so the pin moves half as far as
+# the source and a deck that reads the source is off by a factor of 2. The copy keeps that
+# current out of the fixture's vcm source resistance.
 RANGE_GAIN = 0.9
 RANGE_ABOVE = 0.15
 RANGE_BELOW = 0.08
@@ -451,7 +452,8 @@ def compressing(above=RANGE_ABOVE, below=RANGE_BELOW, gain=RANGE_GAIN):
     return f"""\
 .subckt nippy_tune vdd vss in out vcm ibias pd code0 code1 code2 code3
 Rbias ibias vss 100k
-Rin in vcm 100
+Ecopy copy vss vcm vss 1
+Rin in copy 100
 Bx x vss v=v(in) - v(vcm)
 Bout out vss v=v(vcm) + {gain}*(v(x) - (v(x) > 0 ? {upper} : {lower})*v(x)*v(x)*v(x))
 .ends nippy_tune
