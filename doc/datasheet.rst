@@ -222,7 +222,7 @@ mismatch row runs 40 fixed-seed samples at ss_cold and at ss_cold_rclow. Source
 "extracted conveyor" means transistors, with both conveyors as the drawn
 conveyor's extracted netlist and the rest from schematics.
 
-.. include:: results_table.rst
+.. include:: tables/results_table.rst
 
 The code ratio's stretch row (2%) and the noise stretch row (60 uVrms) are not
 met. The drawn conveyor's own configuration, ``signoff run signoff/dvcc.toml``,
@@ -326,7 +326,7 @@ The integrated output noise to 1.5 MHz at code 15 is a ``.noise`` estimate.
 The model bench of ``make -j5 model-codes`` splits it by contributor from the
 conveyors' own ``.noise`` block runs, beside the transistors' figure:
 
-.. include:: model_noise.rst
+.. include:: tables/model_noise.rst
 
 The stretch row of 60 uVrms is missed at every corner, with 124 to 188 uVrms.
 The largest contributor at every corner is conveyor 1's Z+ current noise, which

@@ -71,3 +71,17 @@ def test_too_few_samples_fail(tmp_path):
     (tmp_path / "ss_cold_sample_1" / "run.log").write_text("code1_alpha_zp_low_re = 0.5\n")
     with pytest.raises(ValueError, match="at least 8"):
         histogram.bank_gains(tmp_path, "zp")
+
+
+def test_main_writes_both_tables(tmp_path, monkeypatch):
+    tables = tmp_path / "tables"
+    monkeypatch.setattr(codes, "TABLES", tables)
+    codes.main(["codes.py", "abc1234", str(command_log(tmp_path, "tt"))])
+    for name, caption in (("model_codes", "Model f0"), ("model_noise", "Output noise")):
+        lines = (tables / f"{name}.rst").read_text().splitlines()
+        assert lines[0] == codes.generated_by("abc1234")
+        assert lines[2].startswith(caption)
+
+
+def test_tables_land_in_doc_tables():
+    assert codes.TABLES == ROOT / "doc" / "tables"

@@ -48,3 +48,21 @@ def test_readme_markers_must_be_there():
         results_table.rewrite_readme("no markers here", "block")
     text = f"head\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n"
     assert results_table.rewrite_readme(text, "new") == "head\nnew\ntail\n"
+
+
+def test_main_writes_the_readme_block_and_the_table(tmp_path, monkeypatch):
+    table = tmp_path / "table.md"
+    table.write_text(TABLE)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n")
+    monkeypatch.setattr(results_table, "README", readme)
+    monkeypatch.setattr(results_table, "RST", tmp_path / "doc" / "tables" / "results_table.rst")
+    results_table.main(["results_table.py", "abc1234", str(table)])
+    assert "| Cutoff at code 1 |" in readme.read_text()
+    lines = (tmp_path / "doc" / "tables" / "results_table.rst").read_text().splitlines()
+    assert lines[0] == results_table.generated_by("abc1234")
+    assert "   * - Cutoff at code 1" in lines
+
+
+def test_table_lands_in_doc_tables():
+    assert results_table.RST == ROOT / "doc" / "tables" / "results_table.rst"
