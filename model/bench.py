@@ -37,10 +37,10 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def parents_without_includes(folder):
+def parents_without_includes(folder, names=PARENTS):
     """The levels above the listed cells, whose own includes would bring back the schematics."""
     lines = []
-    for name in PARENTS:
+    for name in names:
         lines += [line for line in (ROOT / name).read_text().splitlines()
                   if not line.lower().startswith(".include")]
     path = folder / "parents.spice"

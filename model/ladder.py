@@ -4,6 +4,7 @@ import json
 import math
 import sys
 from pathlib import Path
+from typing import Callable, NamedTuple
 
 import numpy as np
 from scipy import constants, optimize
@@ -84,7 +85,7 @@ def _numbers(tree, key, path, length=None, minimum=None):
             for index, value in enumerate(values)]
 
 
-def validate(params):
+def check_header(params):
     if not isinstance(params, dict):
         raise ValueError("parameter file: top level is not an object")
 
@@ -97,35 +98,49 @@ def validate(params):
     if "temp_c" in params:
         _number(params, "temp_c", "", minimum=-273.15)
 
+
+def check_passives(params, required, node_capacitance):
     passives = _section(params, "passives")
-    for key, minimum in PASSIVES.items():
+    for key, minimum in required.items():
         if minimum is None:
             _number(passives, key, "passives", above=0)
         else:
             _number(passives, key, "passives", minimum=minimum)
-    for key in NODE_CAPACITANCE:
+    for key in node_capacitance:
         if key in passives:
             _number(passives, key, "passives", minimum=0)
 
-    for conveyor, gains in GAINS.items():
-        tree = _section(params, conveyor)
-        for key in gains:
-            gain = _section(tree, key, conveyor)
-            _number(gain, "dc", f"{conveyor}.{key}")
-            _number(gain, "phase_deg", f"{conveyor}.{key}")
-        _number(tree, "r_x_ohm", conveyor, minimum=0)
-        for key in Y_CAPACITANCE:
-            if key in tree:
-                _number(tree, key, conveyor, minimum=0)
-        for weights, conductance in BANKS[conveyor]:
-            _numbers(tree, weights, conveyor, length=4)
-            _numbers(tree, conductance, conveyor, length=2)
-            capacitance = conductance.replace("g_", "c_").replace("_s", "_f")
-            if capacitance in tree:
-                _number(tree, capacitance, conveyor, minimum=0)
-    swapped = params["conveyor2"].get("swapped", False)
+
+def check_conveyor(params, conveyor, gains, banks):
+    tree = _section(params, conveyor)
+    for key in gains:
+        gain = _section(tree, key, conveyor)
+        _number(gain, "dc", f"{conveyor}.{key}")
+        _number(gain, "phase_deg", f"{conveyor}.{key}")
+    _number(tree, "r_x_ohm", conveyor, minimum=0)
+    for key in Y_CAPACITANCE:
+        if key in tree:
+            _number(tree, key, conveyor, minimum=0)
+    for weights, conductance in banks:
+        _numbers(tree, weights, conveyor, length=4)
+        _numbers(tree, conductance, conveyor, length=2)
+        capacitance = conductance.replace("g_", "c_").replace("_s", "_f")
+        if capacitance in tree:
+            _number(tree, capacitance, conveyor, minimum=0)
+
+
+def check_swapped(params, conveyor):
+    swapped = params[conveyor].get("swapped", False)
     if not isinstance(swapped, bool):
-        raise ValueError("conveyor2.swapped: not true or false")
+        raise ValueError(f"{conveyor}.swapped: not true or false")
+
+
+def validate(params):
+    check_header(params)
+    check_passives(params, PASSIVES, NODE_CAPACITANCE)
+    for conveyor, gains in GAINS.items():
+        check_conveyor(params, conveyor, gains, BANKS[conveyor])
+    check_swapped(params, "conveyor2")
 
     if "noise" in params:
         noise = _section(params, "noise")
@@ -137,7 +152,7 @@ def validate(params):
     return params
 
 
-def load_params(path):
+def load_params(path, check=validate):
     path = Path(path)
     try:
         text = path.read_text()
@@ -147,22 +162,23 @@ def load_params(path):
         params = json.loads(text)
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: bad JSON ({error})") from None
-    return validate(params)
+    return check(params)
+
+
+def ideal_conveyor(code_gain, *outputs):
+    tree = {
+        "beta_y1": {"dc": 1.0, "phase_deg": 0.0},
+        "beta_y2": {"dc": 1.0, "phase_deg": 0.0},
+        "r_x_ohm": 0.0,
+    }
+    for output in outputs:
+        tree[f"alpha_{output}"] = {"dc": code_gain, "phase_deg": 0.0}
+        tree[f"weights_{output}"] = [1.0, 2.0, 4.0, 8.0]
+        tree[f"g_{output}_s"] = [0.0, 0.0]
+    return tree
 
 
 def ideal_params(r, c0, code_gain=1.0):
-    def conveyor(*outputs):
-        tree = {
-            "beta_y1": {"dc": 1.0, "phase_deg": 0.0},
-            "beta_y2": {"dc": 1.0, "phase_deg": 0.0},
-            "r_x_ohm": 0.0,
-        }
-        for output in outputs:
-            tree[f"alpha_{output}"] = {"dc": code_gain, "phase_deg": 0.0}
-            tree[f"weights_{output}"] = [1.0, 2.0, 4.0, 8.0]
-            tree[f"g_{output}_s"] = [0.0, 0.0]
-        return tree
-
     return {
         "corner": "ideal",
         "source": "ideal",
@@ -177,8 +193,8 @@ def ideal_params(r, c0, code_gain=1.0):
             "cload_f": 0.0,
             "r0_unit_ohm": r / math.sqrt(2),
         },
-        "conveyor1": conveyor("zp"),
-        "conveyor2": conveyor("zp", "zn"),
+        "conveyor1": ideal_conveyor(code_gain, "zp"),
+        "conveyor2": ideal_conveyor(code_gain, "zp", "zn"),
         "noise": {"freq_hz": [1.0, 1e9], "zp_a2_per_hz": [0.0, 0.0], "zn_a2_per_hz": [0.0, 0.0]},
     }
 
@@ -204,6 +220,19 @@ def bank_weight(weights, code):
 
 def output_conductance(g, code):
     return g[0] + (g[1] - g[0]) * (code - 1) / 14
+
+
+def transconductance(conveyor, output, resistor_ohm, code, s, f_ref, phase=True):
+    """Z current per volt of X drive, with the X resistor and the conveyor's own X resistance."""
+    return (gain(conveyor[f"alpha_{output}"], s, f_ref, phase)
+            * bank_weight(conveyor[f"weights_{output}"], code)
+            / (resistor_ohm + conveyor["r_x_ohm"]))
+
+
+def z_admittance(conveyor, output, code, s):
+    """g + s C of a Z pin, with no capacitance where the file gives none."""
+    return (output_conductance(conveyor[f"g_{output}_s"], code)
+            + s * conveyor.get(f"c_{output}_f", 0.0))
 
 
 def c2_branch(passives, s):
@@ -239,23 +268,12 @@ def ladder_admittance(params, code, s, phase=True):
     # conveyor 1, X follows n1 - n2 across R1
     beta11 = gain(first["beta_y1"], s, f_ref, phase)
     beta12 = gain(first["beta_y2"], s, f_ref, phase)
-    gm1_zp = (gain(first["alpha_zp"], s, f_ref, phase) * bank_weight(first["weights_zp"], code)
-              / (passives["r1_ohm"] + first["r_x_ohm"]))
-    g1_zp = output_conductance(first["g_zp_s"], code)
+    gm1_zp = transconductance(first, "zp", passives["r1_ohm"], code, s, f_ref, phase)
 
     # conveyor 2, X follows c2 across R3 with Y2 on vcm
     beta21 = gain(second["beta_y1"], s, f_ref, phase)
-    gm2_zp = (gain(second["alpha_zp"], s, f_ref, phase) * bank_weight(second["weights_zp"], code)
-              / (passives["r3_ohm"] + second["r_x_ohm"]))
-    gm2_zn = (gain(second["alpha_zn"], s, f_ref, phase) * bank_weight(second["weights_zn"], code)
-              / (passives["r3_ohm"] + second["r_x_ohm"]))
-    g2_zp = output_conductance(second["g_zp_s"], code)
-    g2_zn = output_conductance(second["g_zn_s"], code)
-
-    # Z pin capacitance, zero where the file gives none
-    c1_zp = first.get("c_zp_f", 0.0)
-    c2_zp = second.get("c_zp_f", 0.0)
-    c2_zn = second.get("c_zn_f", 0.0)
+    gm2_zp = transconductance(second, "zp", passives["r3_ohm"], code, s, f_ref, phase)
+    gm2_zn = transconductance(second, "zn", passives["r3_ohm"], code, s, f_ref, phase)
 
     y = np.zeros((s.size, 3, 3), dtype=complex)
 
@@ -273,63 +291,79 @@ def ladder_admittance(params, code, s, phase=True):
     # conveyor 1 Z+ into c2
     y[:, C2, N1] -= gm1_zp * beta11
     y[:, C2, N2] += gm1_zp * beta12
-    y[:, C2, C2] += g1_zp + s * c1_zp
+    y[:, C2, C2] += z_admittance(first, "zp", code, s)
 
     # conveyor 2 Z+ delivers, Z- draws
     delivered, drawn = conveyor2_pins(params)
     y[:, delivered, C2] -= gm2_zp * beta21
     y[:, drawn, C2] += gm2_zn * beta21
-    y[:, delivered, delivered] += g2_zp + s * c2_zp
-    y[:, drawn, drawn] += g2_zn + s * c2_zn
+    y[:, delivered, delivered] += z_admittance(second, "zp", code, s)
+    y[:, drawn, drawn] += z_admittance(second, "zn", code, s)
     return y
 
 
-def nodal_matrix(params, code, s, phase=True):
+def lowpass_scale(params, code):
+    passives = params["passives"]
+    return code / math.sqrt(passives["r1_ohm"] * passives["r3_ohm"] * passives["c2_f"]
+                            * passives["c0_f"])
+
+
+class Section(NamedTuple):
+    """A ladder's nodal equations, the span its poles are sought over, and their count."""
+    admittance: Callable
+    natural_scale: Callable
+    degree: int
+
+
+# det(M) (1 + s rc C2) of the low-pass ladder is taken as a quadratic in s
+LOWPASS = Section(ladder_admittance, lowpass_scale, 2)
+
+
+def nodal_matrix(params, code, s, phase=True, section=LOWPASS):
     # The source loop V_n1 + Rs I_n1 = V_in takes the n1 row, so Rs = 0 needs no special case.
     # A current i injected at n1 then enters this row as Rs i.
-    matrix = ladder_admittance(params, code, s, phase)
+    matrix = section.admittance(params, code, s, phase)
     matrix[:, N1, :] *= params["passives"]["rs_ohm"]
     matrix[:, N1, N1] += 1
     return matrix
 
 
-def node_voltages(params, code, freq):
+def node_voltages(params, code, freq, section=LOWPASS):
     """V(n1), V(n2), V(c2) per volt at vin (column n1) and per ampere into n2 and c2."""
     freq = np.atleast_1d(np.asarray(freq, dtype=float))
-    matrix = nodal_matrix(params, code, 2j * np.pi * freq)
-    drive = np.broadcast_to(np.eye(3, dtype=complex), matrix.shape)
+    matrix = nodal_matrix(params, code, 2j * np.pi * freq, section=section)
+    drive = np.broadcast_to(np.eye(matrix.shape[-1], dtype=complex), matrix.shape)
     return np.linalg.solve(matrix, drive)
 
 
-def response(params, code, freq):
+def response(params, code, freq, section=LOWPASS):
     check_code(code)
-    return node_voltages(params, code, freq)[:, N2, N1]
+    return node_voltages(params, code, freq, section)[:, N2, N1]
 
 
 # stability
 
-def natural_frequencies(params, code):
+def natural_frequencies(params, code, section=LOWPASS):
     """Poles of the ladder in rad/s, taken with the dc gains.
 
     The measured phases describe the band only, so they are left out here where a
-    delay would add poles of its own. det(M) (1 + s rc C2) is a quadratic in s.
+    delay would add poles of its own.
     """
     check_code(code)
     passives = params["passives"]
-    scale = code / math.sqrt(passives["r1_ohm"] * passives["r3_ohm"] * passives["c2_f"]
-                             * passives["c0_f"])
-    x = np.linspace(-1.0, 1.0, 5)
+    scale = section.natural_scale(params, code)
+    x = np.linspace(-1.0, 1.0, max(5, section.degree + 1))
     s = x * scale
-    determinant = np.linalg.det(nodal_matrix(params, code, s, phase=False)).real
+    determinant = np.linalg.det(nodal_matrix(params, code, s, False, section)).real
     characteristic = determinant * (1 + s * passives["rc_ohm"] * passives["c2_f"])
-    coefficients = np.polyfit(x, characteristic, 2)
+    coefficients = np.polyfit(x, characteristic, section.degree)
     coefficients = np.trim_zeros(np.where(
         np.abs(coefficients) > 1e-9 * np.abs(coefficients).max(), coefficients, 0.0), "f")
     return np.roots(coefficients) * scale
 
 
-def check_stable(params, code):
-    poles = natural_frequencies(params, code)
+def check_stable(params, code, section=LOWPASS):
+    poles = natural_frequencies(params, code, section)
     unstable = poles[poles.real > 0]
     if unstable.size:
         pole_hz = abs(unstable[0]) / (2 * math.pi)
@@ -342,6 +376,25 @@ def check_stable(params, code):
 def log_grid(f_low, f_high, per_decade=POINTS_PER_DECADE):
     count = int(math.ceil(per_decade * math.log10(f_high / f_low))) + 1
     return np.logspace(math.log10(f_low), math.log10(f_high), count)
+
+
+def crossing(curve, target, freq, index):
+    """Where curve(f) passes target between freq[index - 1] and freq[index]."""
+    return optimize.brentq(lambda f: curve(f) - target, freq[index - 1], freq[index],
+                           xtol=1e-9, rtol=1e-12)
+
+
+def peaking(magnitude, freq, relative):
+    """Largest relative gain in dB, refined between the grid points around the top one."""
+    index = int(np.argmax(relative))
+    peak = relative[index]
+    if 0 < index < freq.size - 1 and peak > 1:
+        best = optimize.minimize_scalar(
+            lambda x: -magnitude(10**x),
+            bounds=(math.log10(freq[index - 1]), math.log10(freq[index + 1])),
+            method="bounded", options={"xatol": 1e-7})
+        peak = max(peak, -best.fun)
+    return max(0.0, 20 * math.log10(peak))
 
 
 def cutoff(params, code):
@@ -361,30 +414,15 @@ def cutoff(params, code):
     below = np.flatnonzero(relative < HALF_POWER)
     if below.size == 0:
         raise ValueError(f"code {code}: no -3 dB point below {SWEEP_HIGH_HZ:.3g} Hz")
-    index = below[0]
-    f0 = optimize.brentq(lambda f: magnitude(f) - HALF_POWER, freq[index - 1], freq[index],
-                         xtol=1e-9, rtol=1e-12)
+    f0 = crossing(magnitude, HALF_POWER, freq, below[0])
 
     # Q at the -90 degree point
     lagging = np.flatnonzero(np.unwrap(np.angle(h)) <= -np.pi / 2)
     if lagging.size == 0 or lagging[0] == 0:
         raise ValueError(f"code {code}: no -90 degree point below {SWEEP_HIGH_HZ:.3g} Hz")
-    index = lagging[0]
-    f90 = optimize.brentq(lambda f: phase(f) + np.pi / 2, freq[index - 1], freq[index],
-                          xtol=1e-9, rtol=1e-12)
-    q = magnitude(f90)
+    q = magnitude(crossing(phase, -np.pi / 2, freq, lagging[0]))
 
-    # peaking
-    index = int(np.argmax(relative))
-    peak = relative[index]
-    if 0 < index < freq.size - 1 and peak > 1:
-        best = optimize.minimize_scalar(
-            lambda x: -magnitude(10**x),
-            bounds=(math.log10(freq[index - 1]), math.log10(freq[index + 1])),
-            method="bounded", options={"xatol": 1e-7})
-        peak = max(peak, -best.fun)
-    peaking_db = max(0.0, 20 * math.log10(peak))
-    return f0, q, peaking_db
+    return f0, q, peaking(magnitude, freq, relative)
 
 
 def predict(params):

@@ -2,6 +2,8 @@
 
 import cmath
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import bench  # noqa: E402
+from model import bench_hp, highpass  # noqa: E402
 
 R_LOAD = 29.0e3
 R_X = 100.0
@@ -119,3 +122,86 @@ def test_missing_block_figure_fails():
     del figures["code8_alpha_zp_low_im"]
     with pytest.raises(bench.BenchError, match="code8_alpha_zp_low_im"):
         bench.conveyor_params(figures, ("zp",))
+
+
+# high-pass section
+
+HP_PASSIVES = {
+    "cs_f": 39.9e-12,
+    "cs_bottom_f": 0.6e-12,
+    "c2_f": 17.0e-12,
+    "rc_ohm": 840.0,
+    "r0_code1_ohm": 27.9e3,
+    "r0_code15_f": 0.39e-12,
+}
+HP_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"}
+
+
+def test_high_pass_parameters_known_answer():
+    params = highpass.validate(bench_hp.build_params(HP_ENV, block_figures(), HP_PASSIVES))
+    passives = params["passives"]
+    assert passives["r0_unit_ohm"] == pytest.approx(2 * 27.9e3)
+    assert passives["c_out_f"] == pytest.approx(50e-15 + 0.39e-12)
+    assert passives["c_in_f"] == pytest.approx(0.6e-12)
+    assert passives["c_c2_f"] == pytest.approx(50e-15)
+    assert passives["rvcm_ohm"] == 50.0
+    assert passives["r1_ohm"] == passives["r3_ohm"] == pytest.approx(R_LOAD)
+
+    # one block stands for both conveyors, Z+ only
+    first, second = params["conveyor1"], params["conveyor2"]
+    assert first == second
+    assert first["alpha_zp"]["dc"] == pytest.approx(ALPHA, rel=1e-12)
+    assert not any("zn" in key for key in first)
+    first["alpha_zp"]["dc"] *= 2
+    assert second["alpha_zp"]["dc"] == pytest.approx(ALPHA, rel=1e-12)
+
+
+def test_high_pass_parameters_give_a_cutoff():
+    params = bench_hp.build_params(HP_ENV, block_figures(), HP_PASSIVES)
+    f0, q, _ = highpass.cutoff(params, 15)
+    assert 1e6 < f0 < 2e6
+    assert 0.6 < q < 0.9
+
+
+def test_missing_high_pass_figure_fails():
+    passives = dict(HP_PASSIVES)
+    del passives["cs_bottom_f"]
+    with pytest.raises(bench.BenchError, match="cs_bottom_f"):
+        bench_hp.build_params(HP_ENV, block_figures(), passives)
+
+
+@pytest.mark.parametrize("model, measured", [(1010.0, 1000.0), (990.0, 1000.0)])
+def test_f0_error_either_side(model, measured):
+    assert bench_hp.error_pct(model, measured) == pytest.approx(1.0)
+
+
+def test_parents_lose_their_includes(tmp_path):
+    path = bench.parents_without_includes(tmp_path, bench_hp.PARENTS)
+    text = path.read_text()
+    assert ".include" not in text.lower()
+    for name in ("gic", "hp_integrator", "nippy_tune_hp", "series_cs", "x_resistor"):
+        assert f".subckt {name} " in text
+    assert ".subckt nippy_tune " not in text
+    assert ".subckt gic " not in bench.parents_without_includes(tmp_path).read_text()
+
+
+def run_high_pass_bench(env):
+    return subprocess.run([sys.executable, "-m", "model.bench_hp"], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_high_pass_bench_needs_signoff():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = run_high_pass_bench(env)
+    assert done.returncode != 0
+    assert "not set: SIGNOFF_HEADER" in done.stderr
+
+
+def test_high_pass_bench_stops_on_a_failed_simulation(tmp_path):
+    absent = str(tmp_path / "absent.spice")
+    env = dict(os.environ, SIGNOFF_HEADER=absent, SIGNOFF_NETLIST=absent,
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27")
+    done = run_high_pass_bench(env)
+    assert done.returncode != 0
+    assert done.stderr.startswith("error: model_conveyor")
+    assert "f0_error_pct" not in done.stdout
