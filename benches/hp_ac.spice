@@ -1,0 +1,58 @@
+nippy_tune_hp cutoff and peaking over codes 1 to 15
+
+.param code = 1
+.include $ROOT/cells/nippy_tune_hp.spice
+.include $ROOT/benches/fixture.spice
+.option num_threads=1
+
+* input through the 100 ohm source, output load
+Vin src 0 dc {vcm_level} ac 1
+Rsrc src in 100
+Cload out 0 2p
+
+Vpd pd_drive 0 dc 0
+
+xdut vdd_dut 0 in out vcm ibias pd code0 code1 code2 code3 nippy_tune_hp
+
+.control
+set num_threads=1
+save v(out) v(src)
+
+* The passband gain is read at five times the code's nominal cutoff (N x 500 kHz), where the
+* ideal response is within 0.2 dB of its high-frequency gain and the source's pole with Cs
+* takes under 0.2 dB. f0 is where out/src rises to 3 dB below that gain.
+let f0 = vector(16)
+let peaking = vector(16)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $k
+  reset
+  ac dec 50 1k 30meg
+  let gain = db(v(out)/v(src))
+  meas ac passband find gain at={$k*500e3}
+  let gain = gain - passband
+  meas ac f3db when gain=-3 rise=1
+  let f0[$k] = f3db
+  let peaking[$k] = vecmax(gain)
+  let f0_khz = f3db/1e3
+  let peak_db = peaking[$k]
+  echo "code $k f0 $&f0_khz kHz peaking $&peak_db dB passband $&passband dB"
+  destroy
+end
+
+* figures
+let ratio = vector(4)
+let ratio[0] = abs(f0[2]/(2*f0[1]) - 1)
+let ratio[1] = abs(f0[4]/(4*f0[1]) - 1)
+let ratio[2] = abs(f0[8]/(8*f0[1]) - 1)
+let ratio[3] = abs(f0[15]/(15*f0[1]) - 1)
+let f0_code1_khz = f0[1]/1e3
+let f0_code4_khz = f0[4]/1e3
+let f0_code8_khz = f0[8]/1e3
+let f0_code15_khz = f0[15]/1e3
+let ratio_error_pct = 100*vecmax(ratio)
+let peaking_db = vecmax(peaking)
+print f0_code1_khz f0_code4_khz f0_code8_khz f0_code15_khz
+print ratio_error_pct peaking_db
+.endc
+
+.end
