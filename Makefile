@@ -19,9 +19,12 @@ sim: layout
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the drawn conveyor, build/layout/dvcc.gds
+# the drawn conveyor, build/layout/dvcc.gds, with Magic's output in build/layout/magic.log
 layout:
-	$(MAGIC) layout/dvcc.tcl < /dev/null
+	@mkdir -p build/layout
+	@$(MAGIC) layout/dvcc.tcl < /dev/null > build/layout/magic.log 2>&1 || \
+	  { tail -n 20 build/layout/magic.log; echo "make layout: Magic failed, its log is build/layout/magic.log"; exit 1; }
+	@echo "build/layout/dvcc.gds drawn, Magic's log in build/layout/magic.log"
 
 # doc/dvcc_layout.png, from the GDS
 layout-png: layout
@@ -36,7 +39,7 @@ pending:
 
 test: pytest signoff pending
 
-# README's results and doc/results_table.rst, from the tables that the signoff step left
+# README's results and doc/tables/results_table.rst, from the tables that the signoff step left
 results:
 	$(PYTHON) doc/results_table.py $$(git rev-parse --short HEAD) build/signoff/nippy_tune/spec/table.md
 
@@ -89,8 +92,7 @@ bias-lines-%:
 RECORD_COMMIT ?= $(shell git rev-parse --short HEAD)
 record-tables:
 	$(PYTHON) doc/record_tables.py "$(RECORD_COMMIT)"
-	$(PYTHON) doc/plots/wake_table.py "$(RECORD_COMMIT)" summary > doc/tables/wake_char.rst
-	$(PYTHON) doc/plots/wake_table.py "$(RECORD_COMMIT)" codes > doc/tables/wake_char_codes.rst
+	$(PYTHON) doc/plots/wake_table.py "$(RECORD_COMMIT)"
 
 # doc/response.png, doc/step.png and doc/f0_error.png, from make outside-ci and make signoff
 datasheet-plots:
@@ -104,11 +106,38 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 crossing-%:
 	@for bench in ac xloop wake tran dda_transfer; do $(call RECORD,crossings,$${bench},$*); done
 
-# the model's f0 and Q for every code at the five corners, doc/model_codes.rst
+# oxide corner: the ac deck of each section in OXIDE_DECKS (benches/DECK.spice) with the kit's
+# per-corner discrete models, whose gate oxide moves over the process corners, at the five corners
+# and at sf and fs under ss_hot's conditions (runs/oxide_corner.py), with signoff's own run at tt on
+# the combined models beside them, into doc/tables/oxide_corner.rst. One target a run, so that
+# make -j7 oxide-corner runs the corners side by side. The high-pass section is one more word:
+# OXIDE_DECKS := ac hp_ac
+OXIDE_DECKS := ac
+OXIDE_CORNERS := $(CORNERS) sf_hot fs_hot
+OXIDE = $(PYTHON) runs/oxide_corner.py
+.PHONY: oxide-corner
+
+oxide-corner: $(foreach deck,$(OXIDE_DECKS),$(foreach run,$(OXIDE_CORNERS) combined,oxide-corner-$(deck).$(run)))
+	$(OXIDE) table $(OXIDE_DECKS:%=benches/%.spice) > build/oxide/oxide_corner.rst
+	mv build/oxide/oxide_corner.rst doc/tables/oxide_corner.rst
+
+# both conveyors are the drawn conveyor's extracted netlist, as in CI
+build/oxide/extracted/dvcc.spice: layout
+	$(SIGNOFF) extract signoff/dvcc.toml dvcc --out build/oxide/extract --to build/oxide/extracted
+
+# DECK.combined: signoff's run at tt, which exits 1 where a row is missed, so its status is printed
+oxide-corner-%.combined: layout
+	@args=$$($(OXIDE) config benches/$*.spice) || exit 1; out=build/oxide/check_$*; mkdir -p build/oxide; \
+	$(SIGNOFF) sim $$args --corner tt --out $$out > $$out.log; echo "$* tt on the combined models: exit $$?"
+
+# DECK.CORNER: one run on the discrete models, which stops on any error
+oxide-corner-%: build/oxide/extracted/dvcc.spice
+	$(OXIDE) run benches/$(basename $*).spice $(subst .,,$(suffix $*)) build/oxide/$(basename $*)_$(subst .,,$(suffix $*))
+
+# the model's f0 and Q for every code at the five corners, doc/tables/model_codes.rst and model_noise.rst
 MODEL_LOGS = $(foreach corner,$(CORNERS),build/outside_ci/model_$(corner)/spec/model/$(corner)/command.log)
 model-codes: $(addprefix model-code-,$(CORNERS))
-	$(PYTHON) -m model.codes codes $$(git rev-parse --short HEAD) $(MODEL_LOGS) > doc/model_codes.rst
-	$(PYTHON) -m model.codes noise $$(git rev-parse --short HEAD) $(MODEL_LOGS) > doc/model_noise.rst
+	$(PYTHON) -m model.codes $$(git rev-parse --short HEAD) $(MODEL_LOGS)
 
 model-code-%: layout
 	@$(call RECORD,outside_ci,model,$*)

@@ -214,9 +214,9 @@ the model's f0 and Q for every code (doc/model_codes.rst), and the output noise
 at code 15 by contributor beside the transistors' ``.noise`` figure
 (doc/model_noise.rst).
 
-.. include:: model_codes.rst
+.. include:: tables/model_codes.rst
 
-.. include:: model_noise.rst
+.. include:: tables/model_noise.rst
 
 The model agrees with the transistors within 0.7% at code 15 at every corner.
 Conveyor 1's Z+ noise, which acts as a series voltage in the inductor, is the
@@ -311,3 +311,33 @@ Every row of the specification that these benches measure is met at every
 crossing. The code-15 cutoff is a typical figure only, so its row is not read
 at the crossings, and the code ratio's 2% stretch row is missed at four of
 them, as at the locked corners.
+
+Oxide corner
+------------
+
+``make -j7 oxide-corner`` runs ``benches/ac.spice`` as plain ngspice decks
+(``runs/oxide_corner.py``) with the kit's per-corner discrete models,
+``libs.tech/ngspice/sky130.lib.spice`` at the MOS corner with the resistor and
+capacitor files of its section hh or ll, because the combined models that
+signoff loads hold the gate oxide of C0 and C2 fixed over the corners. It runs
+at the five corners and at sf and fs under ss_hot's conditions, with both
+conveyors the drawn conveyor's extracted netlist and the bias cell, the R0 bank
+and the passives from their schematics, as in CI, and ``signoff sim`` at tt on
+the combined models beside them. The runs were made at commit b25f61f with
+uncommitted changes to benches/ac.spice and benches/fixture.spice.
+
+.. include:: tables/oxide_corner.rst
+
+The code-1 cutoff spans 83.11 kHz at ff_hot to 121.84 kHz at ss_cold_rclow,
+against 82.04 to 120.35 kHz on the combined models in CI, which ``signoff sim``
+also reads at this commit. Part of the shift comes from the resistors and not
+the oxide. The discrete library's res_high_po reads 2.3% below the combined one
+at typical, 4.5% below at ff_hot and 1.4 to 1.5% above at ss_cold_rclow and
+ss_hot. A one-off probe of one X resistor and one C0 gate at 1.0 V in both
+libraries accounts for the shift at every corner within 0.4%. The gate alone
+moves f0 by -4.4% at sf_hot to +4.1% at fs_hot against the combined models at
+the same corner (-3.1% at ff_hot, +2.9% at the ss corners). With the combined
+resistors that puts the code-1 band at about 79.5 kHz (ff_hot) to 123.9 kHz
+(ss_cold_rclow), within the row's 75 to 133 kHz. The code ratio reads 4.84% at
+fs_hot, against 3.66% in a one-off ``signoff sim`` run at fs_hot on the
+combined models.
