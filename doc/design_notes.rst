@@ -2,389 +2,443 @@
 Design notes
 ============
 
-These are the failures met while bringing nippy-tune up on transistors, each
-with its cause and the fix that went in. Figures are from ``signoff sim`` on the
-schematic at the corner named, unless a note names another run. Runs marked as
-probe decks were scratch decks that printed operating points and were not kept.
+nippy-tune has two second-order sections with the same pins, the low-pass
+``nippy_tune`` and the high-pass ``nippy_tune_hp``. Each synthesizes its
+inductor from two differential voltage current conveyors around grounded
+resistors and a capacitor, and both use the leaf cells bias, dvcc and r0_bank.
+The conveyor is drawn, and the rest is simulated from its schematic.
 
-Model, bias tree and datasheet
-==============================
+Low-pass section
+================
 
-These notes come from the work that added the error model and its block runs,
-the cascode bias tree, the wake-up characterization and the datasheet.
+The ladder
+----------
 
-Model read 0.9% high at code 15
--------------------------------
+The 100 ohm source drives n1 (the in pin), a floating inductor (dpfic) joins n1
+to out (n2), and C0 and the R0 bank load out. Conveyor 1 senses n1 - n2 across
+R1 and puts its Z+ current into c2, where rc and C2 integrate it. Conveyor 2
+senses c2 across R3, and its Z- bank draws the inductor current from n1 while
+its Z+ bank delivers it to n2. Each bank copies N/2 times its X current, which
+with R1 = R3 = R / sqrt 2 and C2 = 2 C0 gives::
 
-The first model bench put f0 at code 15 0.76 to 1.21% above the transistors at
-the five corners, while code 1 agreed within 0.1%. An error that grows with
-frequency is a phase the model misses, and two were missing. The conveyor block
-ran without the 10 fF wire estimate that cells/dpfic.spice puts on each x node,
-whose current the banks copy as a lead, and the R0 bank's own capacitance
-(0.22 pF at ss_cold) loaded out beside C0 unseen. The block now carries the x
-wire estimate, and the model takes the bank's capacitance, the Y pins' input
-capacitance and the wire estimates on n1, n2 and c2 as node capacitances. The
-error at tt fell from 0.90 to 0.40% (``signoff sim signoff/nippy_tune.toml
-model --corner tt``).
+   L = 4 R1 R3 C2 / N^2        f0 = N / (4 pi R C0)        Q = R0 N / (2 R)
 
-Cascoded gp leg upset the wake
-------------------------------
+The code ratio f0(N) / (N f0(1)) rests on mirror ratios, Q on R0 / R, and only
+R C0 sets the cutoff. With R1 = R3 = 26.4 kOhm, C0 = 20.2 pF of gate beside the
+2 pF load and C2 = 44.6 pF, the cutoff is 97.9 kHz at code 1 and 1450.4 kHz at
+code 15 at tt (``make test`` at commit 6b3d67c). R1 and R3 are equal so that
+both X loops have the same gain, X pole and compensation (1.25 pF of MIM on each
+gate line gn). No capacitor goes on X, whose current the banks would copy as a
+phase lead.
 
-The first cascode tree put the gp diode and the vbcn leg's PMOS copy under
-cascodes on vbcp, as the Z units are, so that gp saw the copies' Vsd. The wake
-characterization then showed the output at ss_cold, input 200 mV below vcm,
-10.6 mV from its operating point 40 us after pd fell at code 1, and still
-8.8 mV off after 3 ms (make wake-char and the wake_tail run). vbcp sits at vdd
-in power-down and takes about 2 us to come down, and until it does both legs
-carry no current: gp fell to 0 V and vbcn stayed at 0 V, so the NMOS half of
-each X driver was cut off and gn ran up to 1.53 V. The hold switch had tied gq
-to gp on the way down. When gp and gn came back, gq was left about 150 mV
-below gp, where the PMOS hold switch (gate at vss, source at gp = 0.69 V) is
-barely on and the pseudo-resistor needs tens of milliseconds at -40 C. The
-quiescent current of conveyor 1's output stage was then far off, and the
-output carried its copy error. Both legs are plain again, and at the same
-case the output is 0.2 mV from its operating point at 40 us (probe deck, the
-wake bench at code 1 and 0.8 V input, ss_cold). The PMOS hold switch's weak
-pull-up of gq at slow and cold remains. It does no harm while gp does not move
-during the hold, so the bias lines must never move gp on the way up.
+Conveyor
+--------
 
-Wake tail from an early release of the held gates
---------------------------------------------------
+Each conveyor (dvcc) holds x - vcm = y1 - y2. Its input stage (dda) has two lvt
+8/0.5 pairs, on y1 and y2 and on x and vcm, with split 30 uA tails and 6 kOhm of
+degeneration, summed into one lvt 24/1 mirror load cascoded on vbcp. The lvt
+pairs leave a tail 0.2 V at 0.85 V input at ss_cold with only 4 um2 of gate on
+x. The degeneration keeps half the Gm over at least +-275 mV, enough for the c2
+swing (Runs outside CI, Input stage transfer). The mirror cascodes keep the
+systematic offset off the supply. The tails stay plain, since a cascode would
+lift the input range above the signal's low end at ss_cold.
 
-With the plain gp leg the wake characterization still showed a slow tail with
-the input below vcm: 1.49 mV from its operating point 40 us after pd fell at
-ss_hot (code 5) and 0.40 mV at ss_cold, falling with the pseudo-resistors' time
-constant (0.26 mV after 1 ms at ss_hot, 0.30 mV after 3 ms at ss_cold, the
-wake_tail run at code 4). The hold line released the quasi-floating gates
-about 9 us after pd fell, while the ladder was still settling, so each gate
-took a share of gn's last move and kept it. The hold current is now 0.5 uA,
-which releases the gates 12 to 18 us after pd falls (bias-lines run), once the
-ladder has settled. The same case then reads 0.002 mV at ss_hot and 0.08 mV at ss_cold,
-and every code reaches 0.1% of its step within 21 us at ss_cold
-(wake_char runs of a scratch copy at ss_hot and ss_cold).
+The X driver (class_ab) is a follower of two units, each an nfet 3/3 and an lvt
+pfet 12/2.5 under the same cascodes as the summing units. The input stage drives
+the NMOS gates on gn. The PMOS gates sit on gq, which a 12.8 pF MIM (about three
+times their capacitance) couples from gn, and which an lvt 0.42/10
+pseudo-resistor, about 40 MOhm with its gate on vbq, returns to gp. Above about
+300 Hz both halves carry signal, and at DC the PMOS half stays at its bias (Runs
+outside CI, Class-AB follower). A floating class-AB control would not fit under
+1.62 V (Design review, F12). Because the pseudo-resistor takes about half a
+millisecond to settle, an lvt 2/0.35 hold switch ties gq to gp while holdb is
+low, in power-down and until 12 to 18 us after pd falls, when the ladder has
+settled (Runs outside CI, Bias lines).
 
-Block decks that printed nothing
---------------------------------
+The summing network (csn) has a Z+ and a Z- bank of 15 units, grouped 1, 2, 4
+and 8 for code0 to code3. A unit copies one of the two output-pair units, both
+halves, so a bank carries half the X current per unit of code. The two-unit pair
+doubles the loop's gm, which shortens its lag. Units are switched at their
+cascode gates, which keeps the load on gn and gq the same at every code. The Z-
+path, used by conveyor 2 alone, runs at a quarter of the current into x4 mirrors
+(md and nd), because Z- acts only through the 100 ohm source and its gain error
+costs little there.
 
-``ac lin 2 1k 1.5meg`` gave ngspice one point, not two, so every figure read
-at index 1 failed. Each frequency is now its own ``ac lin 1`` run. A string
-test in a control block (``if $band = low``) was never true, so both passes
-ran at 1.5 MHz. The loop now counts, and sets the band's name with ``set``. A
-``.noise`` run needs an input source with an AC value, and a ``save`` list
-ahead of it drops the noise vectors, so the filter deck runs its noise before
-it saves anything. The model bench treats any ngspice error line, a non-zero
-exit or a figure that was not printed as a failed run.
+Bias tree
+---------
 
-Moved from the cell files
--------------------------
+The 10 uA reference enters at ibias through a series switch. The NMOS legs are
+cascoded by copies of a DDA input device with the gate on vcm, so the reference
+drain follows the tails' drains and a tail carries 2.975 to 3.034 times ibias
+(Runs outside CI, Bias lines). gp is a plain lvt 12/2.5 diode at 10 uA, vbq a
+4/4 lvt diode from gp at 100 nA, and vbcn and vbcp set 0.3 V across each unit
+under its cascode. Both carry 5 pF of MIM, because the units' cascodes couple
+into them. The hold line hd is a 5 pF MIM held at vdd while pd is high and
+discharged at 0.5 uA after pd falls, until holdb rises.
 
-The cell files now carry sizes and hazards only. The histories that lived there
-are in the notes below: Output offset and supply rejection, Leakage of the off
-units, Quasi-floating gate settled away from its bias, and Power-down leakage of
-the code inverters.
+While pd is high the ibias switch opens, and vbtail, gp and the cascode lines go
+to their off rails. The pdb line runs through dpfic into both conveyors and
+takes gn, the mirror gate and md to vdd and nd to vss. Two lvt 4/0.35 park
+switches tie out and c2 to vcm, and a wake therefore starts with no inductor
+current. The inverters are L = 1 against leakage, and the section draws 0.098 uA
+powered down at ff_hot (``make test`` at commit 6b3d67c).
 
-Class-AB conveyor at five corners
-=================================
+R0 bank and passives
+--------------------
 
-These notes come from the rework that made the X driver class AB, moved the
-corners from three to five and drew the conveyor.
+R0 is 15 units of 55.2 kOhm, grouped as the Z banks, which puts Q 4% above 0.707
+because the conveyors and the source lower it. Each unit's switch is an lvt PMOS
+10/0.35 at the vcm end, about 2% of the unit, since an NMOS gate would have only
+0.62 V above vcm at 1.62 V.
+
+C0 (ten 66.7/4 fingers) and C2 (twenty 73.4/4) are nfet_01v8 gates in inversion
+at vcm. In the combined models that signoff loads they move 0.6% over the
+corners where a MIM moves 13%, so res_high_po alone spreads the code-1 cutoff,
+from 82.0 kHz at ff_hot to 120.4 kHz at ss_cold_rclow (``make test`` at commit
+6b3d67c). The kit's discrete models also move the oxide, which puts the band at
+about 79.5 to 123.9 kHz (Runs outside CI, Oxide corner). L = 4 keeps each
+finger's channel below 0.2 degrees of phase at 2 MHz, by hand.
+
+rc, a res_high_po strip of 2/0.65 in series with C2, leads by the conveyors' net
+lag plus the source's term, which both scale with the code. It is centred
+between ss_cold and ss_hot, and the code ratio is at worst 3.26% at ss_cold
+(``make test`` at commit 6b3d67c).
+
+High-pass section
+=================
+
+``nippy_tune_hp`` is a series capacitor Cs from in to out, with a grounded
+inductor (gic) and R0 from out to vcm::
+
+   H(s) = s^2 L Ct / (s^2 L Ct + s L / R0 + 1)
+   f0 = N / (4 pi R sqrt(C2 Ct / 2))        Q = R0 sqrt(Ct / L)
+
+Ct is Cs with the load and the parasitics on out, and the passband gain is
+Cs / Ct. f0 is the -3 dB point of out/src against the passband gain at five
+times the code's nominal cutoff (N x 500 kHz).
+
+Cs is eight 49.76 um MIM squares, about 40 pF by area. It must be a MIM, since a
+gate cannot float at vcm, and the passband row sets its size (20 pF would cost
+about 0.8 dB before parasitics, by hand). Its bottom plate is on the input side,
+where the source drives the plate's estimated 0.6 pF to substrate.
+
+The grounded inductor uses only the two Z+ banks, the precise path. Conveyor 1
+senses vcm - out (Y1 on vcm, Y2 on out) into c2, and conveyor 2 senses c2 and
+delivers N i(x2) / 2 into out. Both Z- banks are off with zn on vcm, so no bank
+returns signal current through the vcm pin. With conveyor 1's Y inputs swapped
+the element is a negative inductor. The X resistors and loops are the low-pass
+section's.
+
+R0 is two r0_bank cells side by side, 27.6 kOhm / N. With Ct nearly twice the
+low-pass C0, R0 is halved and C2 made smaller to suit the larger Ct. The
+hp_integrator has C2 as eight 69.4/4 fingers (about 16.9 pF by area) and rc as
+res_high_po 2/3.95. In this ladder rc also acts as a conductance N^2 rc / (4 R1
+R3) beside R0, which lowers Q at the high codes, and its length centres the code
+ratio between ss_cold and ss_hot.
+
+The high-pass cutoff follows 1/(R Ct) far more than the low-pass one. Ct is
+mostly the MIM, f0 goes as 1/sqrt(Ct) and Q as sqrt(Ct), and near Q = 0.707 a
+high-pass -3 dB point goes as 1/Q. The -3 dB point therefore goes as 1/(R0 Ct).
+By hand, the passives alone spread the code-1 cutoff by about x1.775 against the
+band's x1.773. We run a nominal Q near 0.8 at tt, where the -3 dB point moves
+only as Q^-0.67 (High-pass cutoff at code 1, three attempts).
+
+While pd is high the park switch holds out only weakly against Cs. There is no
+series switch at Cs, which would add its resistance to the source's.
+
+Tile fixture
+============
+
+Every bench places the section in the tile fixture, which feeds ibias from a
+PMOS mirror on vdd so that a reference left flowing in power-down is counted.
+vcm is 1.00 V behind 50 ohm, the largest source resistance the macro allows. It
+matters, because R0 and the X resistors return their signal current through it
+and the conveyors sense vcm (the high-pass conveyor 1 as a Y input). The vcm
+window rows run the ac bench at 0.90 and 1.10 V. A bench that runs several
+copies of a section gives each its own vcm source and 50 ohm.
+
+Design failures
+===============
+
+Figures come from ``signoff sim`` of the bench and corner named unless a note
+names another run. The older notes ran the schematic unless they say otherwise.
+The notes on the high-pass section and on the X-loop benches ran the extracted
+conveyor, with the rest from schematics, before the high-pass cells were first
+committed. Probe decks printed operating points and were not kept.
+
+Input pairs in triode and units 5% low
+--------------------------------------
+
+With an nfet_01v8_lvt X driver gn sat near 0.72 V at slow and cold, and the
+input device on the mirror's output side reached triode above about 1.1 V. An
+nfet_01v8 driver puts gn near 0.9 V, keeps the pairs saturated up to 1.2 V and
+matches better (3.4 against 5.5 mV um). The first units copied the X current
+with a gain of 0.952 at tt, because the output pair drove X at a drain voltage
+near 1.0 V while the units' drains sat near 0.35 V. With cascodes like the
+units' on the pair the gain is 1.008.
 
 Quasi-floating gate settled away from its bias
 ----------------------------------------------
 
-The PMOS half of the X driver takes its signal from gn through the 12.8 pF
-coupling capacitor, and its DC level from gp through a pseudo-resistor. With a
-minimum pfet_01v8 as the pseudo-resistor (gate on gp, so Vsg = 0) and an lvt
-NMOS hold switch, gq settled 0.14 V below gp at tt and 0.5 V below at ff_hot
-(probe deck), because the switch's drain leakage was larger than the
-pseudo-resistor's conduction. Each output PMOS then ran at 18 to 37 uA, and the
-X loops fell to 12 MHz at the hot corners, which put the code ratio at 9 to 11%.
-A PMOS hold switch turned the error round: gq sat 0.4 V above gp at ss_cold and
-the PMOS half was off.
-
-The pseudo-resistor's gate now sits on vbq, the gate of a 4/4 lvt diode that
-the bias cell runs at 100 nA from gp. The 0.42/10 pseudo-resistor then conducts
-about 1 nA worth, gq sits within 0.4 mV of gp at all five corners, and the
-coupling stays at 0.74 to 0.82 of gn above a few hundred hertz. The hold switch
-is a PMOS, on while holdb is low.
-
-Hold switch released too early
-------------------------------
-
-The pseudo-resistor's time constant is near half a millisecond, so gq must be
-held at gp until gp has settled after power-down. The hold line is released by
-1 uA from the reference discharging a 5 pF MIM through a switch, a few
-microseconds after pd falls, and the wake row reads 0.008 to 0.15 mV.
-
-Conveyor 1 limited by its X pole
---------------------------------
-
-With R1 = R and R3 = R/2, conveyor 1's X node (R1 with about 80 fF) put a pole
-near 48 MHz at ss_cold, and its phase margin was 48 degrees at code 15 with
-5 pF on gn1. A resistor in series with that capacitor, to cancel the pole with
-a zero, only raised the loop's unity gain and took the margin to 36 degrees.
-R1 and R3 are now equal at R / sqrt 2 (26.4 kOhm), which keeps R1 R3 C2 and
-so L, gives both loops the same gain and X pole, and lets both take the same
-1.25 pF on their gate lines. The c2 swing grows by sqrt 2, which the 6 kOhm
-degeneration covers (half Gm over at least +-275 mV in the dda_transfer run).
-
-Phase margin lower at code 15
------------------------------
-
-Both loops lost 5 to 8 degrees from code 1 to code 15. Every unit's cascode
-couples its source swing into its gate line, and at code 15 the gate lines of
-the units that were on carried that into vbcn and vbcp, which also bias the
-output pair's cascodes. A 5 pF MIM on each line in the bias cell halves the
-loss. What remains follows the gate lines' capacitance, which is lower with the
-units on (an off unit's copy sits in triode with more gate capacitance).
-
-Code ratio spread and the MIM capacitors
-----------------------------------------
-
-The X loops' lag at the code-15 cutoff is f0 / f_u for each loop. From ss_cold
-to ss_hot f_u falls to about half (temperature and the passives) while the MIM
-corners and the resistors raise f0 by 1.7, so the lag tripled while rc's lead,
-a ratio of passives, stood still. With MIM for C0 and C2 the code ratio spanned
--0.4% to +7.3%. The cutoff's own spread was x1.88 at code 1 (76.0 to 142.9 kHz
-at ff_hot and ss_cold_rclow) against the band's x1.773.
-
-C0 and C2 are now nfet_01v8 gates in inversion, biased at vcm. In the kit's
-models their capacitance moves 0.6% over the five corners where the MIM moves
-13%, and about 1% over the output swing. Only res_high_po then spreads the
-cutoff, x1.45, and the code-1 cutoff reads 81.2 to 120.9 kHz. The lag spread
-shrinks with it, and the code ratio spans -3.2% to +3.2% before rc was
-recentred. Note that the kit's corners may not carry the whole oxide-thickness
-tolerance of a gate capacitor. L = 4 um keeps each finger's channel resistance
-below 0.2 degrees of phase at 2 MHz.
-
-Lead that follows the lag
--------------------------
-
-rc was tried as a triode MOSFET whose gate sat one replica Vgs from vcm, so that
-its conductance followed a device gm. An NMOS needs vcm plus an lvt Vgs, 1.66 V
-at ss_cold, which a 1.62 V supply cannot give. A PMOS puts its gate near 0.15 V
-at ss_cold, where the replica's current sink fell into triode, and the phase lead grew
-when cold instead of hot: the code ratio read -8.0% at ss_cold. rc stayed a
-res_high_po. A metal rc, for its 0.32%/K, does no better, because the corners
-move metal by 15% too and pair high resistance with cold: 148 ohm at ss_cold
-against 99 ohm at ss_hot for the same strip.
-
-Output offset and supply rejection
-----------------------------------
-
-With the input at vcm the output read -35 mV at ff_hot and +10 mV at ss_cold,
-and supply rejection was near -29 dB. Both came from the input stage. The
-mirror load's diode sits at vdd less its Vsg while the output sits at the X
-driver's gate level, so the output device saw a different Vds, and the DDA's
-gain of about 20 turned that into 45 mV of offset per volt of mismatch (a DC run
-of the DDA alone with its output held at 0.6 to 1.2 V). The mirror is now
-cascoded on vbcp, with both mirror devices at 0.3 V. Cascoding the input pairs
-too, on vbcn, took the offset to 9 mV and the rejection to -36 to -40 dB at tt
-and ss_cold, but vbcn leaves too little room: at ss_hot the input devices
-reached triode and the loops fell to 10 MHz, and at ff_hot the output-side
-cascode reached triode and the code-1 cutoff fell to 69.6 kHz. Only the mirror
-cascode was kept. The rejection figures are in Runs outside CI.
-
-Leakage of the off units
-------------------------
-
-After the mirror cascode the offset at ff_hot still ran from +32 mV at code 1
-to -21 mV at code 15, as a + b (15 - N) / N. The PMOS cascode of each off unit
-was an lvt device at Vsg = 0 and leaked about 75 nA into the output at fast and
-hot. Every PMOS cascode is now a standard pfet_01v8, and the offset stays within
--15.5 to +4.9 mV over codes and corners on the extracted conveyor (Runs outside
-CI).
-
-Wake bench read a railed ladder as settled
-------------------------------------------
-
-The wake bench took its settled value from the last point of the run. With
-conveyor 2's Z outputs swapped back (the planted fault) the ladder runs to
-0.23 to 0.57 V and stays there, which read as settled within 2 mV at tt and
-ff_hot. The settled value is now the active operating point, and the fault
-reads 11 to 1324 mV at four of the five corners. At tt the faulty ladder's own
-operating point is the railed state, so that corner alone does not see it.
-
-Cutoff at code 1, three attempts
---------------------------------
-
-The code-1 band of 75 to 133 kHz was expected to be out of reach, because the
-MIM and res_high_po alone span x1.815 between ff_hot and ss_cold_rclow. Three
-attempts were run, each on the schematic with the ac bench at both corners:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Change
-     - ff_hot (kHz)
-     - ss_cold_rclow (kHz)
-   * - 1
-     - class-AB conveyor, half-weight banks, C0 and C2 halved (MIM)
-     - 75.97
-     - 142.9
-   * - 2
-     - R1 = R3 = R / sqrt 2, equal compensation
-     - 75.46
-     - 142.0
-   * - 3
-     - C0 and C2 as nfet gates, centred at 98 kHz at tt
-     - 81.21
-     - 120.9
-
-The third meets the band with about 8% in hand at each end, so the row is met
-and not out of reach.
-
-Supply budget
--------------
-
-The branches below were measured at tt, code 15, input at vcm, from the drain
-currents of an operating point on the schematic conveyor (probe deck). They add
-up to 797 uA from vdd, and the supply row, which also counts the 10 uA of the
-ibias pin, reads 798 uA on the extracted conveyor.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Branch
-     - uA
-   * - Input stages, two conveyors, 117 each
-     - 234
-   * - Output pairs' PMOS halves, 19 each
-     - 39
-   * - Z+ banks, 15 units of 9.6 uA, two conveyors
-     - 289
-   * - Conveyor 2's Z- path: NMOS copies into md (33), its x4 outputs (133),
-       PMOS copies into nd (39)
-     - 205
-   * - Bias cell and the rest
-     - 30
-   * - Total from vdd
-     - 797
-
-Every Z- unit copying both halves at full current would have drawn about 450 uA
-in that path, which would have taken the total past 1 mA.
-
-First cut
-=========
-
-X driver is class A
--------------------
-
-This note is history: the class-AB follower above replaced the class-A driver.
-
-A Monticelli class-AB control needs two floating transistors between the
-output gates, and the PMOS one is biased from a stack of two PMOS source-gate
-voltages below vdd. With pfet_01v8_lvt that stack is 1.7 V at slow and -40 C,
-against a 1.62 V supply, so it does not fit. A quasi-floating-gate control
-would fit, but it puts the PMOS copies into the signal path, and PMOS units
-that match to 1.2% load the gate line with about 3.5 pF, which would cut the X
-loops' bandwidth by more than half. We therefore drive only the NMOS half
-(standard nfet_01v8, 3/3) from the input stage and keep the PMOS half as a
-fixed 10 uA source on the gp bias line. The X node can then source at most
-10 uA. By hand, the largest X current in any bench is 7.6 uA (conveyor 2 in the
-wake test, 200 mV across 26.4 kOhm copied back through R3). The class-AB follower of the specification stays on the pending list.
-
-Input pairs in triode with an lvt X driver
-------------------------------------------
-
-With nfet_01v8_lvt as the X driver, gn sits at about 0.72 V at slow and cold,
-and the input transistor on the output side of the mirror reaches triode once
-its gate passes about 1.1 V. The driver and the units were changed to
-nfet_01v8, which puts gn near 0.9 V, keeps the pairs saturated up to 1.2 V
-and matches better (3.4 against 5.5 mV um).
-
-Units ran 5% low
-----------------
-
-The first summing network copied the X current with a gain of 0.952 at
-typical. The output pair drove X directly, at a drain voltage near 1.0 V,
-while the units' drains sat at their cascodes' sources near 0.35 V. The output
-pair now has the units' own cascodes, and the gain is 1.008.
-
-Code 15 cutoff 7% low
----------------------
-
-With rc at 363 ohm the synthesized inductor led by 10.2 degrees at 1.45 MHz,
-and the code-15 cutoff came out 6.7% below 15 times the code-1 cutoff. The
-conveyors' net lag was only about 6 degrees, because the summing network's own
-lead of about 1 degree a conveyor offsets part of the loop lag. rc went to
-191 ohm and then, after the loops were made faster, to 144 ohm.
-
-Code ratio spread over corners
-------------------------------
-
-The lag of each X loop at the cutoff is f0 / f_u. Going from slow and cold
-to fast and hot, f0 rises by 1.5 and f_u falls by 0.7, while the phase lead of rc is
-a ratio of passives and stays fixed. With X loops of 28 and 14 MHz at typical,
-the ratio error went from -3.6% (slow, cold) to +6.6% (fast, hot). The
-degeneration went from 10 to 5 and then 3 kOhm, the tails from 20 to 30 uA and
-the input pairs from 16/1 to 8/0.5, and the compensation moved from every X
-driver to conveyor 1 alone. Conveyor 2, whose loop has half the gain, now
-reaches 31 MHz at typical and 23 MHz at fast and hot, and the ratio error
-spans -3.0% to +3.9%. The rest of the spread is the loops' own speed against
-the passives, which a bias current that tracked the resistors would remove.
-
-X-loop margin read 11 degrees high
-----------------------------------
-
-The first X-loop bench took the current-injection ratio Ti with the wrong
-sign. The error vanishes when the sense side draws no current, but the input
-stage's gate on x does draw some at 40 MHz, and the bench read 64 degrees at
-slow and cold where the loop had 53. The known-answer test of the bench, a
-loop with 1 kOhm on its sense side, showed it. The margin was also wrapped
-into 0 to 360 degrees, so an unstable loop would have read as the stable one.
-Both are fixed in the bench.
+With a minimum pfet_01v8 pseudo-resistor (gate on gp, Vsg = 0) and an lvt NMOS
+hold switch, the switch's leakage beat the pseudo-resistor and gq settled 0.14 V
+below gp at tt and 0.5 V below at ff_hot (probe deck). The output PMOS ran at 18
+to 37 uA and the code ratio read 9 to 11%. A PMOS hold switch alone put gq 0.4 V
+above gp at ss_cold. With the pseudo-resistor's gate on vbq and a PMOS switch,
+gq sits within 0.4 mV of gp at all five corners and couples 0.74 to 0.82 of gn
+above a few hundred hertz (probe deck).
 
 Conveyor 1 phase margin
 -----------------------
 
-Speeding the loops took conveyor 1 (with R1 = 2 R3, twice conveyor 2's loop
-gain) to 43 degrees at slow and cold, as the first bench read it. Two causes were found: the 32/2 mirror
-load of the input stage put a pole at about 110 MHz, and conveyor 1 had no
-more compensation than conveyor 2. The mirror went to 24/1, and the driver's
-gate line gn became a port of the conveyor so that a capacitor sits on
-conveyor 1's gn only. After the bench fix above and the 3 kOhm degeneration,
-that capacitor is 1.9 pF and the margin is 61 degrees at slow and cold.
+With R1 = 2 R3 conveyor 1 had twice conveyor 2's loop gain and read 43 degrees
+at slow and cold. Its 32/2 mirror load put a pole near 110 MHz. The mirror went
+to 24/1, and gn became a port so that a capacitor can sit on one gate line
+(61 degrees with 1.9 pF on gn1 in the first cut). Later, with R3 = R / 2, the X
+pole (R1 with about 80 fF) sat near 48 MHz at ss_cold, for 48 degrees at
+code 15, and a resistor in series with the gate-line capacitor only raised the
+unity gain (36 degrees). R1 = R3 = R / sqrt 2 keeps L and makes the loops alike.
+The c2 swing grows by sqrt 2, which the 6 kOhm degeneration covers.
 
-Power-down drew 296 uA
-----------------------
+Phase margin lower at code 15
+-----------------------------
 
-Power-down first pulled gn to vss. The input pairs' gates stay at vcm, so the
-output-side transistor conducted backwards from its source into the clamped
-gn, fed by the mirror through the degeneration resistor: 140 uA a conveyor.
-In power-down gn is now pulled to vdd and the mirror gate to vdd. With the
-cascodes off, the driver and the units carry nothing even with gn high.
+Both loops lost 5 to 8 degrees from code 1 to code 15. Each unit's cascode
+couples its source swing into its gate line, and at code 15 the switched lines
+carried it into vbcn and vbcp, which also bias the output pair's cascodes. The
+5 pF MIM on each line halves the loss. The rest follows the gate lines'
+capacitance, which is lower with the units on, since an off unit's copy sits in
+triode.
 
-Power-down leakage of the code inverters
-----------------------------------------
+Code ratio spread over corners
+------------------------------
 
-At fast, 85 C and 1.98 V the remaining 1.24 uA was mostly the twenty static
-code inverters, sized at L = 0.15 um, each leaking about 50 nA. They are now
-sized at L = 1 um, and the power-down current is 0.31 uA.
+Each X loop lags by f0 / f_u at the cutoff, while rc's lead is a ratio of
+passives. In the first cut f0 rose by 1.5 and f_u fell by 0.7 from slow and cold
+to fast and hot, and the code ratio ran from -3.6% to +6.6% until less
+degeneration (10 to 3 kOhm), 30 uA tails and 8/0.5 input pairs took it to -3.0%
+to +3.9%. With MIM for C0 and C2, f_u later halved from ss_cold to ss_hot while
+the passives raised f0 by 1.7, and the code ratio spanned -0.4% to +7.3% (code 1
+spread x1.88, 76.0 to 142.9 kHz). With gates for C0 and C2 only res_high_po
+spreads the cutoff (x1.45), and the code ratio spanned -3.2% to +3.2% before rc
+was recentred.
 
-Q below 0.707
+Lead that follows the lag
+-------------------------
+
+rc was tried as a triode MOSFET with its gate one replica Vgs from vcm. An NMOS
+needs 1.66 V at ss_cold, above the supply. A PMOS puts its gate near 0.15 V at
+ss_cold, where the replica's sink fell into triode and the lead grew when cold
+instead of hot (code ratio -8.0% at ss_cold). A metal rc, for its 0.32%/K, does
+no better, because the corners move metal by 15% and pair high resistance with
+cold (148 ohm at ss_cold against 99 ohm at ss_hot). rc stayed a res_high_po.
+
+Output offset, supply rejection and off-unit leakage
+----------------------------------------------------
+
+With the input at vcm the output read -35 mV at ff_hot and +10 mV at ss_cold,
+and supply rejection was near -29 dB. The mirror's two devices saw different
+Vds, which the stage's gain of about 20 made into 45 mV of offset per volt (a DC
+run of the DDA alone). The mirror is now cascoded on vbcp. Input cascodes on
+vbcn took the offset to 9 mV and the rejection to -36 to -40 dB at tt and
+ss_cold, but slowed the loops to 10 MHz at ss_hot and put the code-1 cutoff at
+69.6 kHz at ff_hot through devices in triode, so they were not kept (Runs
+outside CI, Supply rejection).
+
+The offset at ff_hot then still ran from +32 mV at code 1 to -21 mV at code 15,
+as a + b (15 - N) / N, because each off unit's lvt PMOS cascode leaked about
+75 nA into the output at Vsg = 0. With standard PMOS cascodes the offset stays
+within -15.5 to +5.3 mV over codes and corners on the extracted conveyor (Runs
+outside CI, Output offset).
+
+Supply budget
 -------------
 
-At typical, code 1 showed Q = 0.685 and code 15 Q = 0.636, from the -90 degree
-frequency and the gain there. Lowering C0 by 3.7% to raise the cutoff did not
-move the -3 dB point at all, because near Q = 0.707 the lower Q cancels the
-higher natural frequency. The R0 unit went up instead, to 27.6 kOhm with the
-wider switches below, and the code-1 cutoff went from 93.9 to 96.6 kHz at
-typical.
+An operating point at tt, code 15, input at vcm, on the schematic conveyor
+(probe deck) gives these branches, 797 uA from vdd in all. The supply row, which
+also counts ibias, reads 805 uA on the extracted conveyor (``make test`` at
+commit 6b3d67c).
 
-R0 switches
------------
+=======================================================  ====
+Branch                                                    uA
+=======================================================  ====
+Input stages, two conveyors, 117 each                     234
+Output pairs' PMOS halves, 19 each                         39
+Z+ banks, 15 units of 9.6 uA, two conveyors               289
+Conveyor 2's Z- path (md 33, its x4 outputs 133, nd 39)   205
+Bias cell and the rest                                     30
+=======================================================  ====
 
-The 12/0.35 switch of each R0 unit measured 3.3% of its unit at typical and
-3.9% at slow and cold, above the 3% that the peaking budget allows. It is now
-20/0.35: 2.0% and 2.3%. The lower R0 took the code-1 cutoff to 95.4 kHz,
-which the unit's 1.3% increase restored.
+Z- units copying both halves at full current would draw about 450 uA in that
+path and take the total past 1 mA. The first Z- units, at 1/1, copied only 0.70
+of the X current at slow and cold (0.82 to 0.97 at 1.5/1.5), which moved the
+code-15 cutoff by a few tenths of a percent.
 
-Z- gain at slow and cold
-------------------------
+Power-down current
+------------------
 
-The Z- units keep Mn's W/L at a fraction of its area, and at 1/1 they copied
-only 0.70 of the X current at slow and cold. At 1.5/1.5 they copy 0.82 to 0.97.
-Z- acts only through the 100 ohm source, so this moves the code-15 cutoff by
-a few tenths of a percent.
+Power-down first pulled gn to vss. With the input pairs' gates at vcm the
+output-side device conducted backwards into gn, 140 uA a conveyor and 296 uA in
+all. gn and the mirror gate now go to vdd, and with the cascodes off nothing
+flows. At fast, 85 C and 1.98 V the remaining 1.24 uA was mostly the twenty code
+inverters at L = 0.15 um, about 50 nA each, and at L = 1 um it fell to 0.31 uA.
+
+Cascoded gp leg upset the wake
+------------------------------
+
+The first cascode tree put the gp diode and vbcn's PMOS copy under cascodes on
+vbcp, which sits at vdd in power-down and takes about 2 us to come down. Until
+then gp fell to 0 V with gq held to it, and when the lines came back gq was left
+about 150 mV below gp, where the hold switch is barely on. At ss_cold, code 1,
+input 200 mV below vcm, the output was 10.6 mV off 40 us after pd fell and
+8.8 mV off after 3 ms (make wake-char and the wake_tail run). With both legs
+plain it reads 0.2 mV at 40 us (probe deck). Because the hold switch pulls gq up
+only weakly at slow and cold, the bias lines must not move gp on the way up.
+
+Hold switch released too early
+------------------------------
+
+At 1 uA the hold line released gq about 9 us after pd fell, while the ladder
+still settled, and each gate kept a share of gn's last move. With the input
+below vcm the output was 1.49 mV off 40 us after pd fell at ss_hot, code 5, and
+0.40 mV at ss_cold (make wake-char). The hold current is now 0.5 uA, from a
+0.42/2.1 copy of the reference, which releases the gates 12 to 18 us after pd
+falls (Runs outside CI, Bias lines). The same case then reads 0.002 mV at ss_hot
+and 0.08 mV at ss_cold, and every code reaches 0.1% of its step within 22.3 us
+(Runs outside CI, Wake-up characterization).
+
+Wake bench read a railed ladder as settled
+------------------------------------------
+
+The wake bench took its settled value from the run's last point. With
+conveyor 2's Z outputs swapped back (the planted fault) the ladder runs to 0.23
+to 0.57 V and stays there, which read as settled within 2 mV at tt and ff_hot.
+The settled value is now the active operating point, and the fault reads 11 to
+1324 mV at four of the five corners. At tt the operating point of the faulty
+ladder is the railed state, so that corner alone does not see it.
+
+High-pass sign fault passes the wake row
+----------------------------------------
+
+The planted fault that swaps the grounded inductor's Y inputs, a negative
+inductor, does not fail the high-pass wake row. The output latches at about
+1.21 V, which is also the operating point that the wake bench takes as settled.
+The code ratio catches it (49.8% at tt in the high-pass ac bench), and the
+fault's configuration entry names that row.
+
+Q below 0.707 and the R0 switches
+---------------------------------
+
+The first cut showed Q = 0.685 at code 1 and 0.636 at code 15 at tt. Lowering C0
+by 3.7% did not move the -3 dB point, because near Q = 0.707 the lower Q cancels
+the higher natural frequency. The R0 unit went up instead, to 27.6 kOhm, and the
+code-1 cutoff from 93.9 to 96.6 kHz. The unit's 12/0.35 switch measured 3.3% of
+the unit at tt and 3.9% at slow and cold, above the 3% that the peaking budget
+allows, and 2.0% and 2.3% at 20/0.35. Since the banks went to half weight the
+unit is 55.2 kOhm and keeps that share with 10/0.35.
+
+Cutoff at code 1, three attempts
+--------------------------------
+
+The band of 75 to 133 kHz was expected to be out of reach, because the MIM and
+res_high_po alone span x1.815 between ff_hot and ss_cold_rclow. Each attempt ran
+the ac bench at both corners (figures in kHz). The third met the band with about
+8% in hand at each end.
+
+===  ============================================  ======  =============
+No.  Change                                        ff_hot  ss_cold_rclow
+===  ============================================  ======  =============
+1    class-AB conveyor, half-weight banks, C0 and  75.97   142.9
+     C2 halved (MIM)
+2    R1 = R3 = R / sqrt 2, equal compensation      75.46   142.0
+3    C0 and C2 as nfet gates, centred at 98 kHz    81.21   120.9
+     at tt
+===  ============================================  ======  =============
+
+Oxide-corner run read the resistors low
+---------------------------------------
+
+The kit's discrete models, which the oxide-corner run uses, give res_high_po
+317.4 ohm per square at tt against 325 in the combined models that signoff
+loads. That run's code-1 cutoff therefore reads 2.2% higher for the resistor
+alone. The share of the oxide comes from a probe of one X resistor and one C0
+gate in both libraries (Runs outside CI, Oxide corner).
+
+High-pass cutoff at code 1, three attempts
+------------------------------------------
+
+Each attempt ran the high-pass ac bench at ff_hot and ss_cold_rclow (figures in
+kHz, band 75 to 133 kHz).
+
+===  ============================================  ======  =============
+No.  Change                                        ff_hot  ss_cold_rclow
+===  ============================================  ======  =============
+1    Q of 0.707, R0 27.6 kOhm / N, C2 ten 73.4/4   76.09   133.83
+     fingers (about 22 pF), Cs eight 48.4 um
+     squares, rc 2/3
+2    nominal Q about 0.80 at tt, C2 eight 68.2/4   76.78   133.28
+     fingers (about 16.6 pF), Cs eight 49.3 um
+     squares
+3    centred 1.3% lower (C2 fingers 69.1, Cs       75.87   131.72
+     49.65 um), rc 2/3.95
+===  ============================================  ======  =============
+
+The first read 99.71 kHz at tt, 82.14 at ss_cold and 127.06 at ss_hot, with at
+most 0.11 dB of peaking and a code ratio of 1.1 to 3.8%. It missed at
+ss_cold_rclow by 0.6%, with a spread of x1.759. Near Q = 0.85 the -3 dB point
+moves with Q to the power -0.67 instead of -1, which cuts the MIM's share, so
+the second raised Q. It peaked 0.215 dB at tt and 0.43 dB at ff_hot and ss_cold
+and spread x1.736, but still missed by 0.2%, and its code ratio read -4.8% at
+ss_hot and +1.7% at ss_cold. The third also lengthened rc, which lowers Q at the
+high codes, and centred the code ratio at +3.2% at ss_cold and -3.0% at ss_hot.
+It met the band.
+
+With vcm at 1.10 V it then read 132.68 kHz at ss_cold_rclow, only 0.2% inside
+the band, because the R0 switches (lvt PMOS at vcm) conduct better there and
+lower Q. Centred 0.4% lower again (C2 fingers 69.4, Cs 49.76 um) the section
+reads 75.55 kHz at ff_hot and 131.17 kHz at ss_cold_rclow with vcm at 1.00 V.
+
+X-loop benches read 0.06 degrees once vcm had a source resistance
+-----------------------------------------------------------------
+
+The X-loop benches run four copies of the section (two loops, voltage and
+current injection), which shared the fixture's vcm. Behind 50 ohm each copy's
+injected current moved vcm for the others, the two injections no longer saw the
+same circuit, and the margin read 0.06 to 0.6 degrees at tt (0.42 degrees at
+ss_hot in the bench of the drawn conveyor). Each copy now has its own vcm source
+and 50 ohm, and the high-pass section reads 60.7 degrees at ss_cold and the
+low-pass 64.5 degrees at tt. The model's conveyor block, which runs five copies,
+had the same coupling and gave a negative X resistance, and got the same fix.
+
+High-pass model read 1% high at code 15
+---------------------------------------
+
+The high-pass model read 0.97% high at tt and 1.27% at ss_hot at code 15 until
+it counted the 50 ohm vcm source. R0 and both X resistors return their current
+through it and conveyor 1 senses vcm directly, and an ideal vcm moves the
+transistor filter's code-15 cutoff from 1493 to 1514 kHz. The model now carries
+vcm as a node with 50 ohm, and its passives block measures the R0 pair against
+an ideal vcm. The error is then 0.02 to 0.36% at tt, ss_hot and ff_hot (model
+bench).
+
+Model read 0.9% high at code 15
+-------------------------------
+
+The first low-pass model bench put f0 at code 15 0.76 to 1.21% above the
+transistors while code 1 agreed within 0.1%, the sign of a missed phase. The
+conveyor block lacked the 10 fF wire estimate on x, whose current the banks copy
+as a lead, and the capacitance of the R0 bank (0.22 pF at ss_cold) loaded out
+unseen. With these two, the Y pins' capacitance and the wire estimates on n1, n2
+and c2 in the model, the error at tt fell from 0.90 to 0.40% (model bench), and
+it is at most 0.67% over the corners (Runs outside CI, Model at every code).
+
+Block decks that printed nothing
+--------------------------------
+
+``ac lin 2 1k 1.5meg`` gave ngspice one point, not two. Each frequency is now a
+separate ``ac lin 1`` run. A string test in a control block (``if $band = low``)
+was never true. The loop now counts and sets the band's name with ``set``. A
+``save`` list ahead of a ``.noise`` run drops the noise vectors, so the filter
+deck runs its noise first, from a source with an AC value. The model bench
+treats any ngspice error line, a non-zero exit or a missing figure as a failed
+run.

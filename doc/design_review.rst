@@ -10,6 +10,8 @@ F18 come from those runs and F12 to F16 from the reading. Each row names the
 test or run that covers it. The runs made
 outside CI are in Runs outside CI. Measured figures in the table are from
 those runs and from signoff run on the schematic, as the README gives them.
+A third review read the plan's revision for the high-pass section, the
+capacitors and the whole macro by hand calculation, and found H1 to H5.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +182,49 @@ those runs and from signoff run on the schematic, as the README gives them.
        off units' lvt PMOS cascodes. Cascoded mirror and standard PMOS
        cascodes.
      - offset run outside CI, every code at five corners.
+   * - H1
+     - The high-pass cutoff follows the series MIM in full: Q = R0
+       sqrt(Ct / L) rises with Ct and a higher Q lowers a high-pass -3 dB
+       point, so the passives alone spread the code-1 cutoff by about x1.775
+       against the band's x1.773.
+     - serious
+     - The section is centred on its own with a nominal Q near 0.8 at tt,
+       where the -3 dB point moves with Q to the power -0.67 instead of -1,
+       and rc recentred for its own ladder. Three attempts are in the design
+       notes. The limit stands as it is.
+     - f0_code1 and peaking rows of the high-pass configuration at five
+       corners, and its vcm window rows at 0.90 and 1.10 V; the oxide-corner
+       run outside CI.
+   * - H2
+     - A top cell listed as the only leaf would hide the drawn conveyor from
+       the X-loop bench, the model's block runs and the sign fault.
+     - serious
+     - Both models configurations list the drawn leaves (bias, dvcc with its
+       layout, r0_bank) and never a parent. The macro is not drawn whole yet,
+       which the pending list carries.
+     - both configurations as they stand; the macro-layout row of the
+       pending list.
+   * - H3
+     - rc does not carry over: in the high-pass ladder it acts as a
+       conductance N^2 rc / (4 R1 R3) beside R0, and the source's share of the
+       code ratio changes sign.
+     - minor
+     - The high-pass integrator has its own rc (2/3.95 res_high_po), set so
+       that the code ratio sits between ss_cold and ss_hot.
+     - code_ratio and mismatch_yield rows of the high-pass configuration.
+   * - H4
+     - While pd is high the park switch holds the high-pass output only
+       weakly against Cs, so a live input reaches out.
+     - minor
+     - No series switch, since one in the signal path would add its
+       resistance to the source's. The feed-through is stated in the
+       datasheet.
+     - hp_feedthrough run outside CI at five corners.
+   * - H5
+     - R0 returns its signal current to vcm, and the high-pass conveyor 1
+       senses vcm directly, so the tile's vcm impedance enters the response.
+     - minor
+     - Every bench of both sections feeds vcm through 50 ohm, and the
+       datasheet states 50 ohm as the most the tile's vcm source may have.
+       The high-pass model carries vcm as a node with that resistance.
+     - every row of both configurations; the model rows.
