@@ -11,10 +11,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-# typical AC sweep, codes 1 to 15
+# typical AC sweep of both sections, codes 1 to 15
 sim: layout
-	$(SIGNOFF) sim signoff/nippy_tune.toml ac --corner tt
-	@grep '^code ' build/signoff/nippy_tune.sim.ac/spec/ac/tt/run.log
+	@for section in nippy_tune nippy_tune_hp; do \
+	  $(SIGNOFF) sim signoff/$$section.toml ac --corner tt || exit 1; \
+	  grep '^code ' build/signoff/$$section.sim.ac/spec/ac/tt/run.log; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -41,7 +43,7 @@ test: pytest signoff pending
 
 # README's results and doc/tables/results_table.rst, from the tables that the signoff step left
 results:
-	$(PYTHON) doc/results_table.py $$(git rev-parse --short HEAD) build/signoff/nippy_tune/spec/table.md
+	$(PYTHON) doc/results_table.py $$(git rev-parse --short HEAD) low-pass=build/signoff/nippy_tune/spec/table.md high-pass=build/signoff/nippy_tune_hp/spec/table.md
 
 # runs kept outside CI, recorded in doc/outside_ci.rst
 # signoff sim exits 1 where a row is missed, so each run's status is printed, not stopped on
@@ -94,9 +96,11 @@ record-tables:
 	$(PYTHON) doc/record_tables.py "$(RECORD_COMMIT)"
 	$(PYTHON) doc/plots/wake_table.py "$(RECORD_COMMIT)"
 
-# doc/response.png, doc/step.png and doc/f0_error.png, from make outside-ci and make signoff
+# doc/response.png, doc/hp_response.png, doc/step.png and doc/f0_error.png, from make outside-ci,
+# make outside-ci-hp and make signoff
 datasheet-plots:
 	$(PYTHON) doc/plots/response_plot.py build/outside_ci/response_tt
+	$(PYTHON) doc/plots/hp_response_plot.py build/outside_ci_hp/response_tt
 	$(PYTHON) doc/plots/step_plot.py build/outside_ci/step_tt
 	$(PYTHON) doc/plots/f0_error_plot.py build/signoff/nippy_tune
 	$(PYTHON) doc/plots/wake_plot.py
@@ -106,20 +110,44 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 crossing-%:
 	@for bench in ac xloop wake tran dda_transfer; do $(call RECORD,crossings,$${bench},$*); done
 
+# the high-pass section at the same crossings
+crossings-hp: $(addprefix crossings-hp-,$(CROSSINGS))
+
+crossings-hp-%:
+	@for bench in ac xloop wake tran; do $(call RECORD,crossings_hp,$${bench},$*); done
+
+# the high-pass section's runs kept outside CI, one target a corner as for outside-ci
+# The aggregate has a recipe of its own, because without one make would give it outside-ci-%'s.
+outside-ci-hp: $(addprefix outside-ci-hp-,$(CORNERS)) outside-ci-hp-extra
+	@echo "outside-ci-hp: run folders in build/outside_ci_hp"
+
+outside-ci-hp-%: layout
+	@$(call RECORD,outside_ci_hp,feedthrough,$*)
+	@$(call RECORD,outside_ci_hp,offset,$*)
+
+outside-ci-hp-extra: layout
+	@for corner in ss_cold ss_hot; do $(call RECORD,outside_ci_hp,tran,$$corner,--at tone=0.3); done
+	@$(call RECORD,outside_ci_hp,response,tt)
+
+# the vcm, in, ibias, out, code and pd pins of both sections at the five corners
+pins: $(addprefix pins-,$(CORNERS))
+
+pins-%: layout
+	@$(call RECORD,outside_ci,pins,$*)
+	@$(call RECORD,outside_ci_hp,pins,$*)
+
 # oxide corner: the ac deck of each section in OXIDE_DECKS (benches/DECK.spice) with the kit's
 # per-corner discrete models, whose gate oxide moves over the process corners, at the five corners
 # and at sf and fs under ss_hot's conditions (runs/oxide_corner.py), with signoff's own run at tt on
 # the combined models beside them, into doc/tables/oxide_corner.rst. One target a run, so that
-# make -j7 oxide-corner runs the corners side by side. The high-pass section is one more word:
-# OXIDE_DECKS := ac hp_ac
-OXIDE_DECKS := ac
+# make -j7 oxide-corner runs the corners side by side.
+OXIDE_DECKS := ac hp_ac
 OXIDE_CORNERS := $(CORNERS) sf_hot fs_hot
 OXIDE = $(PYTHON) runs/oxide_corner.py
 .PHONY: oxide-corner
 
 oxide-corner: $(foreach deck,$(OXIDE_DECKS),$(foreach run,$(OXIDE_CORNERS) combined,oxide-corner-$(deck).$(run)))
-	$(OXIDE) table $(OXIDE_DECKS:%=benches/%.spice) > build/oxide/oxide_corner.rst
-	mv build/oxide/oxide_corner.rst doc/tables/oxide_corner.rst
+	$(OXIDE) table $(OXIDE_DECKS:%=benches/%.spice)
 
 # both conveyors are the drawn conveyor's extracted netlist, as in CI
 build/oxide/extracted/dvcc.spice: layout

@@ -22,15 +22,15 @@ TABLE = """\
 def test_table_known_answer(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE)
-    rows = results_table.read_table(path)
+    rows = [dict(row, Section="low-pass") for row in results_table.read_table(path)]
     assert [row["Row"] for row in rows][1] == "Worst |f0(N)/(N f0(1)) - 1|"
     block = results_table.markdown("abc1234", rows)
-    assert "| Cutoff at code 1 | at least 75, at most 133 kHz | 82.126 kHz | ff_hot | met on the schematic | extracted conveyor |" in block
+    assert "| low-pass | Cutoff at code 1 | at least 75, at most 133 kHz | 82.126 kHz | ff_hot | met on the schematic | extracted conveyor |" in block
     assert "Worst \\|f0(N)/(N f0(1)) - 1\\|" in block
     assert "| not measured |" in block
     assert "model against extracted conveyor" in block
     assert "commit abc1234" in block
-    assert "   * - Worst \\|f0(N)/(N f0(1)) - 1\\|" in results_table.restructured("abc1234", rows)
+    assert "     - Worst \\|f0(N)/(N f0(1)) - 1\\|" in results_table.restructured("abc1234", rows)
 
 
 def test_garbled_table_fails(tmp_path):
@@ -57,11 +57,26 @@ def test_main_writes_the_readme_block_and_the_table(tmp_path, monkeypatch):
     readme.write_text(f"head\n{results_table.BEGIN}\nold\n{results_table.END}\ntail\n")
     monkeypatch.setattr(results_table, "README", readme)
     monkeypatch.setattr(results_table, "RST", tmp_path / "doc" / "tables" / "results_table.rst")
-    results_table.main(["results_table.py", "abc1234", str(table)])
-    assert "| Cutoff at code 1 |" in readme.read_text()
+    other = tmp_path / "other.md"
+    other.write_text(TABLE.replace("Cutoff at code 1", "High-pass cutoff at code 1"))
+    results_table.main(["results_table.py", "abc1234", f"low-pass={table}", f"high-pass={other}"])
+    text = readme.read_text()
+    assert "| low-pass | Cutoff at code 1 |" in text
+    assert "| high-pass | High-pass cutoff at code 1 |" in text
+    assert text.index("| low-pass |") < text.index("| high-pass |")
     lines = (tmp_path / "doc" / "tables" / "results_table.rst").read_text().splitlines()
     assert lines[0] == results_table.generated_by("abc1234")
-    assert "   * - Cutoff at code 1" in lines
+    assert "   * - low-pass" in lines
+    assert "     - Cutoff at code 1" in lines
+
+
+@pytest.mark.parametrize("argument", ["table.md", "=table.md", "low-pass="])
+def test_main_needs_section_and_table(tmp_path, monkeypatch, argument):
+    (tmp_path / "table.md").write_text(TABLE)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(results_table, "README", tmp_path / "README.md")
+    with pytest.raises(SystemExit):
+        results_table.main(["results_table.py", "abc1234", argument])
 
 
 def test_table_lands_in_doc_tables():
