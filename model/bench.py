@@ -187,6 +187,21 @@ def build_params(env, conveyor, passives, noise_freq, zp, zn):
 
 # report
 
+def print_codes(rows):
+    for code, f0, q, peaking_db in rows:
+        print(f"model code {code} f0 {f0 / 1e3:.2f} kHz q {q:.4f} peaking {peaking_db:.3f} dB")
+
+
+def agreement(f0_model, q_model, filter_figures):
+    """Prints the model's and the filter's f0 and Q at code 15, and returns the f0 error in %."""
+    f0_filter = need(filter_figures, "filter_f0_khz") * 1e3
+    print(f"model_f0_code15_khz = {f0_model / 1e3:.6g}")
+    print(f"filter_f0_code15_khz = {f0_filter / 1e3:.6g}")
+    print(f"model_q_code15 = {q_model:.6g}")
+    print(f"filter_q_code15 = {need(filter_figures, 'filter_q'):.6g}")
+    return 100 * abs(f0_model / f0_filter - 1)
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -206,19 +221,13 @@ def main():
     path.write_text(json.dumps(params, indent=1) + "\n")
     params = ladder.load_params(path)
 
-    # every code
-    for code, f0, q, peaking_db in ladder.predict(params):
-        print(f"model code {code} f0 {f0 / 1e3:.2f} kHz q {q:.4f} peaking {peaking_db:.3f} dB")
+    print_codes(ladder.predict(params))
 
     # the agreement at code 15
     filter_figures = figures["model_filter"][1]
     f0_model, q_model, _ = ladder.cutoff(params, 15)
-    f0_filter = need(filter_figures, "filter_f0_khz") * 1e3
-    print(f"model_f0_code15_khz = {f0_model / 1e3:.6g}")
-    print(f"filter_f0_code15_khz = {f0_filter / 1e3:.6g}")
-    print(f"model_q_code15 = {q_model:.6g}")
-    print(f"filter_q_code15 = {need(filter_figures, 'filter_q'):.6g}")
-    print(f"f0_error_pct = {100 * abs(f0_model / f0_filter - 1):.6g}")
+    error = agreement(f0_model, q_model, filter_figures)
+    print(f"f0_error_pct = {error:.6g}")
 
     # noise at code 15
     noise = ladder.output_noise(params)

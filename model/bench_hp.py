@@ -48,10 +48,6 @@ def build_params(env, conveyor, passives):
     }
 
 
-def error_pct(model, measured):
-    return 100 * abs(model / measured - 1)
-
-
 def main():
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -63,21 +59,15 @@ def main():
     path.write_text(json.dumps(params, indent=1) + "\n")
     params = highpass.load_params(path)
 
-    # every code
-    for code, f0, q, peaking_db in highpass.predict(params):
-        print(f"model code {code} f0 {f0 / 1e3:.2f} kHz q {q:.4f} peaking {peaking_db:.3f} dB")
+    bench.print_codes(highpass.predict(params))
 
     # the agreement at code 15
     filter_figures = figures["model_hp_filter"]
     f0_model, q_model, peaking_model = highpass.cutoff(params, 15)
-    f0_filter = need(filter_figures, "filter_f0_khz") * 1e3
-    print(f"model_f0_code15_khz = {f0_model / 1e3:.6g}")
-    print(f"filter_f0_code15_khz = {f0_filter / 1e3:.6g}")
-    print(f"model_q_code15 = {q_model:.6g}")
-    print(f"filter_q_code15 = {need(filter_figures, 'filter_q'):.6g}")
+    error = bench.agreement(f0_model, q_model, filter_figures)
     print(f"model_peaking_code15_db = {peaking_model:.6g}")
     print(f"filter_peaking_code15_db = {need(filter_figures, 'filter_peaking_db'):.6g}")
-    print(f"f0_error_pct = {error_pct(f0_model, f0_filter):.6g}")
+    print(f"f0_error_pct = {error:.6g}")
 
 
 if __name__ == "__main__":

@@ -171,8 +171,17 @@ def test_missing_high_pass_figure_fails():
 
 
 @pytest.mark.parametrize("model, measured", [(1010.0, 1000.0), (990.0, 1000.0)])
-def test_f0_error_either_side(model, measured):
-    assert bench_hp.error_pct(model, measured) == pytest.approx(1.0)
+def test_f0_error_either_side(model, measured, capsys):
+    figures = {"filter_f0_khz": measured / 1e3, "filter_q": 0.7}
+    assert bench.agreement(model, 0.75, figures) == pytest.approx(1.0)
+    printed = capsys.readouterr().out
+    assert f"model_f0_code15_khz = {model / 1e3:.6g}" in printed
+    assert "filter_q_code15 = 0.7" in printed
+
+
+def test_agreement_needs_the_filter_figure():
+    with pytest.raises(bench.BenchError):
+        bench.agreement(1000.0, 0.7, {"filter_q": 0.7})
 
 
 def test_parents_lose_their_includes(tmp_path):
