@@ -323,8 +323,8 @@ signoff loads hold the gate oxide of C0 and C2 fixed over the corners. It runs
 at the five corners and at sf and fs under ss_hot's conditions, with both
 conveyors the drawn conveyor's extracted netlist and the bias cell, the R0 bank
 and the passives from their schematics, as in CI, and ``signoff sim`` at tt on
-the combined models beside them. The runs were made at commit b25f61f with
-uncommitted changes to benches/ac.spice and benches/fixture.spice.
+the combined models beside them. Both sections run, the high-pass one with
+``benches/hp_ac.spice``. The runs were made at commit 5d734d4.
 
 .. include:: tables/oxide_corner.rst
 
@@ -341,3 +341,80 @@ resistors that puts the code-1 band at about 79.5 kHz (ff_hot) to 123.9 kHz
 (ss_cold_rclow), within the row's 75 to 133 kHz. The code ratio reads 4.84% at
 fs_hot, against 3.66% in a one-off ``signoff sim`` run at fs_hot on the
 combined models.
+
+The high-pass code-1 cutoff spans 77.86 kHz at ff_hot to 128.54 kHz at
+ss_cold_rclow on the discrete models, against 75.55 to 131.17 kHz in CI. Its
+gate capacitor C2 enters only through L, and Cs is a MIM, so the oxide moves it
+less than the low-pass one and the resistors' shift dominates. Its code ratio
+reads at most 4.28% (fs_hot) and its peaking at most 0.51 dB (ss_cold).
+
+High-pass section
+-----------------
+
+``runs/outside_ci_hp.toml`` simulates the high-pass section as CI does, with
+every conveyor the drawn conveyor's extracted netlist. ``make -j5
+outside-ci-hp`` runs the feed-through in power-down and the output offset at
+the five corners, the 600 mVpp THD at ss_cold and ss_hot, and the response at
+tt. ``make -j6 crossings-hp`` runs ac, xloop, wake and tran at the six
+crossings above with the schematic conveyor (``runs/crossings_hp.toml``). The
+runs were made at commit 5d734d4 with the new decks and configurations still
+uncommitted. They were committed unchanged after the runs.
+
+Gain from the source to out in dB while pd is high
+(``benches/hp_feedthrough.spice``):
+
+.. include:: tables/hp_feedthrough.rst
+
+The park switch (about 3 kOhm at tt, from the 100 kHz figures) and the R0
+banks, whose switches follow the code and not pd, hold out against Cs, so the
+input comes through most at code 1 and 2 MHz: -1.7 dB at ss_cold.
+
+Output less vcm in mV with the input at vcm, from an operating point at every
+code (``benches/hp_offset.spice``):
+
+.. include:: tables/hp_offset.rst
+
+The offset is conveyor 1's, -14.8 mV at ff_hot and within -5.2 to +5.6 mV at
+the other corners, and moves by under 0.05 mV over the codes.
+
+600 mVpp at 2 MHz, code 4 (``benches/hp_tran.spice`` with tone 0.3):
+
+.. include:: tables/hp_tran_600mv.rst
+
+The response at every code at tt (``benches/hp_response.spice``), which
+``make datasheet-plots`` draws as doc/hp_response.png:
+
+.. include:: tables/hp_response.rst
+
+At the crossings:
+
+.. include:: tables/crossings_hp.rst
+
+Every row that holds at the five corners holds at the crossings too. The code-1
+cutoff spans 77.6 kHz (ss_hot_rchigh) to 129.3 kHz (ff_cold_rclow), the code
+ratio reads at most 3.33% (fs_hot) and the phase margin at least 63.6 degrees
+(ss_cold_hv). The code-15 cutoff row is a typical figure and is not held here.
+
+Pins
+----
+
+``make -j5 pins`` runs ``benches/pins.spice`` and ``benches/pins_hp.spice`` at
+the five corners (commit 5d734d4, the decks then uncommitted and committed
+unchanged). DC figures are read at the end of a 60 us transient at code 15, the
+vcm pin's AC current as the fundamental of a 300 mVpp tone at 1.5 MHz, the
+output resistance with 1 uA of AC into out and the input source at AC ground,
+and each threshold from a DC sweep of one pin, 50 mV steps and then 2 mV steps
+around the crossing of the inverter it drives.
+
+.. include:: tables/pins_currents.rst
+
+.. include:: tables/pins_ibias.rst
+
+.. include:: tables/pins_thresholds.rst
+
+.. include:: tables/pins_zout.rst
+
+The low-pass input pin draws 6.3 to 43.4 uA of DC at code 15, which is the
+balance of conveyor 2's Z- bank and was not traced further. The ibias pin
+leaves the tile's mirror 0.46 V at 1.62 V, slow and cold, where the benches'
+PMOS mirror gives 9.78 uA.

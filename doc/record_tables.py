@@ -1,8 +1,9 @@
 """Tables of the runs kept outside CI, from their run folders under build/, into doc/tables/.
 
-usage: python3 doc/record_tables.py COMMIT
+usage: python3 doc/record_tables.py COMMIT [GROUP ...]
 
-Each run folder is build/CONFIG/BENCH_CORNER, as the Makefile's RECORD leaves it, and holds
+GROUP is low-pass, high-pass or pins, and every group is written when none is named. Each run
+folder is build/CONFIG/BENCH_CORNER, as the Makefile's RECORD leaves it, and holds
 spec/BENCH/<one folder>/ with run.log (and post.log after a script).
 """
 
@@ -16,6 +17,8 @@ TABLES = ROOT / "doc" / "tables"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_rclow", "ss_hot")
 CROSSINGS = ("ss_cold_hv", "ff_hot_lv", "ss_hot_rchigh", "ff_cold_rclow", "fs_hot", "sf_hot")
 CODES = range(1, 16)
+GROUPS = ("low-pass", "high-pass", "pins")
+SECTIONS = (("low-pass", "outside_ci"), ("high-pass", "outside_ci_hp"))
 SUPPLIES = (162, 171, 180, 189, 198)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
@@ -200,17 +203,113 @@ def crossing_rows():
     return rows
 
 
+def hp_tables():
+    yield "crossings_hp", list_table(
+        ["Corner", "f0 code 1 (kHz)", "Code ratio (%)", "Peaking (dB)", "Phase margin (deg)", "THD (dBc)",
+         "Gain (dB)", "Wake error (mV)"], hp_crossing_rows())
+    yield "hp_feedthrough", list_table(
+        ["Corner", "Code 1, 100 kHz", "Code 1, 500 kHz", "Code 1, 2 MHz", "Code 15, 100 kHz", "Code 15, 500 kHz",
+         "Code 15, 2 MHz"],
+        per_corner("outside_ci_hp", "feedthrough", CORNERS,
+                   [(f"feedthrough_code{code}_{point}_db", ".1f") for code in (1, 15)
+                    for point in ("100k", "500k", "2meg")]))
+    yield "hp_offset", list_table(["Code", *CORNERS],
+                                  per_code("outside_ci_hp", "offset", CORNERS, "offset_code{}_mv", ".1f"))
+    yield "hp_tran_600mv", list_table(
+        ["Corner", "THD (dBc)", "Gain (dB)"],
+        per_corner("outside_ci_hp", "tran", ("ss_cold", "ss_hot"), [("thd_dbc", ".1f"), ("gain_db", ".2f")]))
+    values = figures("outside_ci_hp", "response", "tt")
+    yield "hp_response", list_table(
+        ["Code", "f0 (kHz)", "Gain at f0 / 10 (dB)"],
+        [[str(code), f"{need(values, f'f0_code{code}_khz', 'response'):.1f}",
+          f"{need(values, f'stopband_code{code}_db', 'response'):.1f}"] for code in CODES])
+
+
+def hp_crossing_rows():
+    rows = []
+    for corner in CROSSINGS:
+        ac = figures("crossings_hp", "ac", corner)
+        xloop = figures("crossings_hp", "xloop", corner)
+        tran = figures("crossings_hp", "tran", corner)
+        wake = figures("crossings_hp", "wake", corner)
+        rows.append([corner, f"{need(ac, 'f0_code1_khz', corner):.1f}", f"{need(ac, 'ratio_error_pct', corner):.2f}",
+                     f"{need(ac, 'peaking_db', corner):.3f}", f"{need(xloop, 'pm_deg', corner, min):.1f}",
+                     f"{need(tran, 'thd_dbc', corner):.1f}", f"{need(tran, 'gain_db', corner):.2f}",
+                     f"{need(wake, 'settle_mv', corner):.3f}"])
+    return rows
+
+
+# the code inverters that code0 drives in each section, by the names that its pins deck prints
+INVERTERS = {
+    "low-pass": {"R0": ["code0_r0_threshold_v"],
+                 "conveyor": ["code0_conveyor1_threshold_v", "code0_conveyor2_threshold_v",
+                              "code0_conveyor2_zn_threshold_v"]},
+    "high-pass": {"R0": ["code0_r0a_threshold_v", "code0_r0b_threshold_v"],
+                  "conveyor": ["code0_conveyor1_threshold_v", "code0_conveyor2_threshold_v"]},
+}
+
+
+def spread(values, where, names):
+    """One threshold, or the range of several inverters' to the millivolt where they differ."""
+    found = [need(values, name, where) for name in names]
+    low, high = format(min(found), ".3f"), format(max(found), ".3f")
+    return low if low == high else f"{low} to {high}"
+
+
+def pins_rows(columns):
+    """One row a section and corner; each column takes the section, its figures and where they came from."""
+    rows = []
+    for section, config in SECTIONS:
+        for corner in CORNERS:
+            values = figures(config, "pins", corner)
+            rows.append([section, corner] + [column(section, values, f"{config} pins {corner}") for column in columns])
+    return rows
+
+
+def printed(name, spec):
+    return lambda section, values, where: unsigned_zero(format(need(values, name, where), spec))
+
+
+def unsigned_zero(text):
+    """A figure that rounds to zero, such as the high-pass in pin's 1e-11 uA, without a minus sign."""
+    return text.lstrip("-") if float(text) == 0 else text
+
+
+def threshold(kind):
+    return lambda section, values, where: spread(values, where, INVERTERS[section][kind])
+
+
+def pins_tables():
+    yield "pins_currents", list_table(
+        ["Section", "Corner", "vcm, DC into the pin (uA)", "vcm, 1.5 MHz (uA peak)", "in, DC into the pin (uA)"],
+        pins_rows([printed("vcm_dc_ua", ".2f"), printed("vcm_ac_ua", ".1f"), printed("in_dc_ua", ".2f")]))
+    yield "pins_ibias", list_table(
+        ["Section", "Corner", "ibias pin (V)", "vdd less ibias pin (V)", "ibias (uA)"],
+        pins_rows([printed("ibias_v", ".3f"), printed("ibias_headroom_v", ".3f"), printed("ibias_ua", ".2f")]))
+    yield "pins_zout", list_table(
+        ["Section", "Corner", "Code 1, 1 kHz (ohm)", "Code 1, 100 kHz (ohm)", "Code 1, 10 MHz (ohm)",
+         "Code 15, 1 kHz (ohm)", "Code 15, 1.5 MHz (ohm)", "Code 15, 10 MHz (ohm)"],
+        pins_rows([printed(f"zout_code{code}_{point}_ohm", ".0f") for code in (1, 15)
+                   for point in ("1k", "cutoff", "10meg")]))
+    yield "pins_thresholds", list_table(
+        ["Section", "Corner", "code0, R0 banks (V)", "code0, conveyors (V)", "pd (V)"],
+        pins_rows([threshold("R0"), threshold("conveyor"), printed("pd_threshold_v", ".3f")]))
+
+
 def generated_by(commit):
     """The first line of each generated table: generator, make target, source and commit."""
     return f".. Generated by doc/record_tables.py (make record-tables) from the runs at commit {commit}; do not edit."
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) < 2 or not set(argv[2:]) <= set(GROUPS):
         raise SystemExit(__doc__)
+    makers = {"low-pass": tables, "high-pass": hp_tables, "pins": pins_tables}
     TABLES.mkdir(exist_ok=True)
     try:
-        made = dict(tables())
+        made = {}
+        for group in argv[2:] or GROUPS:
+            made.update(makers[group]())
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -125,3 +125,32 @@ def test_table_known_answer_and_missing_run(tmp_path):
     run_folder(tmp_path, "fs_hot", corners["fs_hot"], LOG, commit="def5678")
     with pytest.raises(ValueError, match="different commits"):
         oxide_corner.table([deck], tmp_path)
+
+
+def test_table_is_written_into_doc_tables_with_its_line(tmp_path):
+    deck = ROOT / "benches" / "ac.spice"
+    _, _, config = oxide_corner.section_config(deck)
+    corners = oxide_corner.corners(config)
+    build, tables = tmp_path / "build", tmp_path / "tables"
+    tables.mkdir()
+    write(build / "check_ac" / "spec" / "ac" / "tt" / "run.log", LOG)
+    for name, corner in corners.items():
+        run_folder(build, name, corner, LOG)
+    oxide_corner.write_table([deck], build, tables)
+    text = (tables / "oxide_corner.rst").read_text()
+    assert text.splitlines()[0] == oxide_corner.generated_by("abc1234")
+    assert text == oxide_corner.table([deck], build)
+    assert oxide_corner.TABLES == ROOT / "doc" / "tables"
+
+    # a run that fails leaves the old table in place
+    (build / "ac_ss_hot" / "run.log").write_text(LOG.replace("peaking_db", "peaking"))
+    with pytest.raises(ValueError, match="peaking_db not printed"):
+        oxide_corner.write_table([deck], build, tables)
+    assert (tables / "oxide_corner.rst").read_text() == text
+
+
+def test_high_pass_deck_has_its_own_configuration():
+    path, bench, config = oxide_corner.section_config(ROOT / "benches" / "hp_ac.spice")
+    assert (path.name, bench) == ("nippy_tune_hp.toml", "ac")
+    assert list(oxide_corner.corners(config)) == ["tt", "ss_cold", "ff_hot", "ss_cold_rclow", "ss_hot", "sf_hot",
+                                                  "fs_hot"]

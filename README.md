@@ -1,15 +1,22 @@
 # nippy-tune
 
-nippy-tune is a hard macro for SKY130: a second-order Butterworth low-pass filter whose cutoff
-steps from 100 kHz at code 1 to 1.5 MHz at code 15 under a 4-bit code. It is an LC ladder whose
-series inductor is synthesized by a digitally programmable floating impedance converter (DPFIC)
-of two differential voltage current conveyors (DVCCs) around grounded R1, C2 and R3. Each
-conveyor's summing network copies half its X current per unit of code, which gives
+nippy-tune is a hard macro for SKY130 with two second-order filter sections of the same pins: a
+Butterworth low-pass (`nippy_tune`) and its matching high-pass (`nippy_tune_hp`). Under a 4-bit
+code the cutoff steps from 100 kHz at code 1 to 1.5 MHz at code 15. The cutoff is untrimmed. At
+code 1 it spans 82.0 to 120.4 kHz for the low-pass section and 75.6 to 131.2 kHz for the
+high-pass section over the five corners, against the specification's 75 to 133 kHz (`make test`
+at commit 9d224db). Both sections synthesize their inductor from two differential voltage current
+conveyors (DVCCs) around grounded resistors and a capacitor, so the ratio of cutoff to code rests
+on current-mirror ratios, Q on ratios of resistors and capacitors, and only one RC product sets
+the cutoff itself. The macro serves the reconfigurable filter tiles of a field-programmable
+analog array and runs from 1.62 to 1.98 V.
+
+## Low-pass section
+
+An LC ladder whose series inductor is a digitally programmable floating impedance converter
+(DPFIC). Each conveyor's summing network copies half its X current per unit of code, which gives
 L = 4 R1 R3 C2 / N^2. With R1 = R3 = R / sqrt 2 and C2 = 2 C0 the cutoff is
-f0 = N / (4 pi R C0) and Q = R0 N / (2 R), so the ratio of cutoff to code rests on current-mirror
-ratios, Q rests on resistor and capacitor ratios, and only the product R C0 sets f0 itself. It
-serves the reconfigurable filter tiles of a field-programmable analog array and runs from 1.62
-to 1.98 V.
+f0 = N / (4 pi R C0) and Q = R0 N / (2 R).
 
 ```
            100 ohm source                                              out, 2 pF load
@@ -32,10 +39,39 @@ holds at every code. C0 and C2 are nfet gates, whose capacitance barely moves ov
 so the cutoff spreads only with the resistors. The resistor rc in series with C2 gives the phase
 lead that cancels the conveyors' lag and the effect of the source resistance.
 
+## High-pass section
+
+The same conveyors make a grounded inductor (`gic`) from out to vcm. A series MIM Cs joins in to
+out, and two R0 banks side by side terminate out, so
+
+```
+ H(s) = s^2 L Cs / (s^2 L Ct + s L / R0 + 1),   L = 4 R1 R3 C2 / N^2,   R0 = 27.6 kOhm / N
+
+           100 ohm source        Cs (MIM)                out, 2 pF load
+ vin --/\/\/--+-- in ----------| |---------+---------------+---------+--------+
+                                           |               |         |        |
+   conveyor 1: y1 = vcm, y2 = out, Z+ -> c2            grounded L   R0 x 2   park
+   conveyor 2: y1 = c2, y2 = vcm, Z+ -> out            (gic)        to vcm   (pd)
+   both Z- banks off, with zn on vcm; c2 -rc- C2 to vss
+```
+
+Ct is Cs with everything else on out. The passband gain is Cs / Ct, about -0.6 dB. Cs is a MIM,
+because a gate capacitor cannot float at vcm, and its corner moves Q = R0 sqrt(Ct / L) as well as
+the natural frequency, so the high-pass cutoff follows 1 / (R Ct) more than the low-pass one
+follows its passives. The section is therefore centred on its own, with a nominal Q near 0.8 at
+tt (0.21 dB of peaking), where the -3 dB point is less sensitive to Q. Its f0 is the -3 dB point
+of out against the passband gain read at five times the code's nominal cutoff (N x 500 kHz).
+The input is AC-coupled, so the output's DC level is vcm plus conveyor 1's offset whatever the
+input's level. While pd is high the park switch holds out against Cs only weakly, and a live
+input feeds through (datasheet, Power-down and wake-up).
+
+## Layout
+
 One conveyor (`dvcc`, with its input stage, follower and summing network) is drawn by
-`layout/dvcc.tcl` from the kit's device generators, and both conveyors of the filter are its
-extracted netlist in every bench. The bias cell, the R0 bank and the passives of the ladder are
-not drawn yet and are simulated from their schematics.
+`layout/dvcc.tcl` from the kit's device generators, and all four conveyors of the two sections
+are its extracted netlist in every bench. The bias cell, the R0 banks and the passives are not
+drawn yet and are simulated from their schematics with wire estimates, so the macro's area is
+not known.
 
 ![dvcc layout](doc/dvcc_layout.png)
 
@@ -44,9 +80,9 @@ not drawn yet and are simulated from their schematics.
 | Pin | Use |
 |---|---|
 | vdd, vss | supply, 1.62 to 1.98 V |
-| in | filter input, biased at vcm by the source |
-| out | filter output |
-| vcm | common-mode reference, 1.00 V |
+| in | filter input, biased at vcm by the source (low-pass); AC-coupled through Cs (high-pass) |
+| out | filter output, at most 2 pF and no resistive load |
+| vcm | common-mode reference, 0.90 to 1.10 V (1.00 V typical), from a source of at most 50 ohm |
 | ibias | 10 uA reference current, sunk by the macro and opened in power-down |
 | pd | power-down, active high: bias off, ibias open, out and c2 parked at vcm |
 | code0..code3 | cutoff code N = 1 to 15, CMOS levels, code0 the LSB |
@@ -59,47 +95,71 @@ CI).
 ## Results
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the
-code table and every figure an integrator needs, each with the run that made it.
-All figures are untrimmed, with a 100 ohm source, a 2 pF load and the input
-biased at vcm. Both conveyors are the extracted netlist of the drawn `dvcc`
-(capacitance only); the bias cell, the R0 bank and the ladder's passives are
-simulated from their schematics, which is why signoff labels every row "on the
-schematic". The rows run at the five corners of the locked limits (tt; ss_cold,
-ss_hot and ss_cold_rclow at 1.62 V; ff_hot at 1.98 V), with 40 fixed-seed
-mismatch samples at ss_cold and at ss_cold_rclow.
+code tables and every figure an integrator needs, each with the run that made it.
+All figures are untrimmed, with a 100 ohm source, a 2 pF load, the input
+biased at vcm and vcm fed through 50 ohm. The conveyors are the extracted
+netlist of the drawn `dvcc` (capacitance only). The bias cell, the R0 banks and
+the passives are simulated from their schematics, which is why signoff labels
+every row "on the schematic". The rows run at the five corners of the locked
+limits (tt; ss_cold, ss_hot and ss_cold_rclow at 1.62 V; ff_hot at 1.98 V), with
+40 fixed-seed mismatch samples at ss_cold and at ss_cold_rclow. Each section has
+its own configuration (`signoff/nippy_tune.toml`, `signoff/nippy_tune_hp.toml`)
+with the locked rows, and adds three rows of its own, unlocked: the code-1 band,
+code ratio and peaking with vcm at 0.90 and 1.10 V, which set the vcm window.
 
 <!-- results: generated by make results -->
-Generated by `make results` from signoff's spec/table.md of `make test` at commit 6b3d67c.
+Generated by `make results` from signoff's spec/table.md of `make test` at commit 9d224db.
 
-| Row | Limit | Worst | Where | Status | Source |
-|---|---|---|---|---|---|
-| Cutoff at code 1 | at least 75, at most 133 kHz | 82.044 kHz | ff_hot | met on the schematic | extracted conveyor |
-| Cutoff at code 15, typical | at least 1350, at most 1650 kHz | 1450.4 kHz | tt | met on the schematic | extracted conveyor |
-| Worst \|f0(N)/(N f0(1)) - 1\| for N = 2, 4, 8, 15, extracted conveyor | at most 5 % | 3.2621 % | ss_cold | met on the schematic | extracted conveyor |
-| Code ratio within 2% after extraction | at most 2 % | 3.2621 % | ss_cold | missed on the schematic (stretch) | extracted conveyor |
-| Worst passband peaking over codes 1 to 15 | at most 1 dB | 0.072147 dB | ss_hot | met on the schematic | extracted conveyor |
-| Worst X-loop phase margin of both conveyors | at least 55 deg | 59.32 deg | ss_cold | met on the schematic | extracted conveyor |
-| Transient gain, 300 mVpp at 20 kHz, code 4 | at least -1, at most 0.5 dB | -0.0638 dB | ss_cold | met on the schematic | extracted conveyor |
-| THD, 300 mVpp at 20 kHz, code 4 | at most -40 dBc | -64.45 dBc | ss_cold | met on the schematic | extracted conveyor |
-| Supply current at code 15 | at most 1000 uA | 804.76 uA | tt | met on the schematic | extracted conveyor |
-| Supply current powered down | at most 2 uA | 0.098351 uA | ff_hot | met on the schematic | extracted conveyor |
-| Output error from 40 us after power-down falls, input 200 mV above VCM, code 1 | at most 2 mV | 0.012906 mV | ff_hot | met on the schematic | extracted conveyor |
-| Share of 40 samples meeting code_ratio and peaking, extracted conveyor | at least 0.95 | 1 | ss_cold, mean of 40 samples | met on the schematic | extracted conveyor |
-| Model against transistors, f0 at code 15 | at most 3 % | 0.66891 % | ss_hot | met on the schematic | model against extracted conveyor |
-| Integrated output noise to 1.5 MHz at code 15 (.noise estimate) | at most 60 uVrms | 188.04 uVrms | ff_hot | missed on the schematic (stretch) | extracted conveyor |
+| Section | Row | Limit | Worst | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| low-pass | Cutoff at code 1 | at least 75, at most 133 kHz | 82.04 kHz | ff_hot | met on the schematic | extracted conveyor |
+| low-pass | Cutoff at code 15, typical | at least 1350, at most 1650 kHz | 1449 kHz | tt | met on the schematic | extracted conveyor |
+| low-pass | Worst \|f0(N)/(N f0(1)) - 1\| for N = 2, 4, 8, 15, extracted conveyor | at most 5 % | 3.3411 % | ss_cold | met on the schematic | extracted conveyor |
+| low-pass | Code ratio within 2% after extraction | at most 2 % | 3.3411 % | ss_cold | missed on the schematic (stretch) | extracted conveyor |
+| low-pass | Worst passband peaking over codes 1 to 15 | at most 1 dB | 0.068637 dB | ss_hot | met on the schematic | extracted conveyor |
+| low-pass | Worst X-loop phase margin of both conveyors | at least 55 deg | 59.219 deg | ss_cold | met on the schematic | extracted conveyor |
+| low-pass | Transient gain, 300 mVpp at 20 kHz, code 4 | at least -1, at most 0.5 dB | -0.0633 dB | ss_cold | met on the schematic | extracted conveyor |
+| low-pass | THD, 300 mVpp at 20 kHz, code 4 | at most -40 dBc | -64.35 dBc | ss_cold | met on the schematic | extracted conveyor |
+| low-pass | Supply current at code 15 | at most 1000 uA | 804.73 uA | tt | met on the schematic | extracted conveyor |
+| low-pass | Supply current powered down | at most 2 uA | 0.09835 uA | ff_hot | met on the schematic | extracted conveyor |
+| low-pass | Output error from 40 us after power-down falls, input 200 mV above VCM, code 1 | at most 2 mV | 0.012636 mV | ff_hot | met on the schematic | extracted conveyor |
+| low-pass | Share of 40 samples meeting code_ratio and peaking, extracted conveyor | at least 0.95 | 1 | ss_cold, mean of 40 samples | met on the schematic | extracted conveyor |
+| low-pass | Model against transistors, f0 at code 15 | at most 3 % | 0.80196 % | ss_hot | met on the schematic | model against extracted conveyor |
+| low-pass | Integrated output noise to 1.5 MHz at code 15 (.noise estimate) | at most 60 uVrms | 188.03 uVrms | ff_hot | missed on the schematic (stretch) | extracted conveyor |
+| low-pass | Cutoff at code 1, vcm at 0.90 and 1.10 V | at least 75, at most 133 kHz | 80.764 kHz | ff_hot vcm_level=1.1 | met on the schematic | extracted conveyor |
+| low-pass | Worst \|f0(N)/(N f0(1)) - 1\| for N = 2, 4, 8, 15, vcm at 0.90 and 1.10 V | at most 5 % | 3.4479 % | ss_cold vcm_level=1.1 | met on the schematic | extracted conveyor |
+| low-pass | Worst peaking over codes 1 to 15, vcm at 0.90 and 1.10 V | at most 1 dB | 0.11305 dB | ss_cold_rclow vcm_level=0.9 | met on the schematic | extracted conveyor |
+| high-pass | High-pass cutoff at code 1 | at least 75, at most 133 kHz | 75.553 kHz | ff_hot | met on the schematic | extracted conveyor |
+| high-pass | High-pass cutoff at code 15, typical | at least 1350, at most 1650 kHz | 1493 kHz | tt | met on the schematic | extracted conveyor |
+| high-pass | Worst \|f0(N)/(N f0(1)) - 1\| for N = 2, 4, 8, 15, extracted conveyor | at most 5 % | 3.181 % | ss_cold | met on the schematic | extracted conveyor |
+| high-pass | Code ratio within 2% after extraction | at most 2 % | 3.181 % | ss_cold | missed on the schematic (stretch) | extracted conveyor |
+| high-pass | Worst peaking over codes 1 to 15 | at most 1 dB | 0.43297 dB | ss_cold | met on the schematic | extracted conveyor |
+| high-pass | Worst X-loop phase margin of both conveyors of the grounded inductor | at least 55 deg | 60.684 deg | ss_cold | met on the schematic | extracted conveyor |
+| high-pass | Transient gain, 300 mVpp at 2 MHz, code 4 | at least -1, at most 0.5 dB | -0.6865 dB | ss_cold_rclow | met on the schematic | extracted conveyor |
+| high-pass | THD, 300 mVpp at 2 MHz, code 4 | at most -40 dBc | -85.84 dBc | ss_cold | met on the schematic | extracted conveyor |
+| high-pass | Supply current at code 15 | at most 1000 uA | 602.85 uA | tt | met on the schematic | extracted conveyor |
+| high-pass | Supply current powered down | at most 2 uA | 0.098405 uA | ff_hot | met on the schematic | extracted conveyor |
+| high-pass | Output error from 40 us after power-down falls, input 200 mV above VCM, code 1 | at most 2 mV | 0.07892 mV | ss_cold_rclow | met on the schematic | extracted conveyor |
+| high-pass | Share of 40 samples meeting code_ratio and peaking, extracted conveyor | at least 0.95 | 1 | ss_cold, mean of 40 samples | met on the schematic | extracted conveyor |
+| high-pass | Model against transistors, f0 at code 15 | at most 3 % | 0.3559 % | ff_hot | met on the schematic | model against extracted conveyor |
+| high-pass | Cutoff at code 1, vcm at 0.90 and 1.10 V | at least 75, at most 133 kHz | 75.482 kHz | ff_hot vcm_level=1.1 | met on the schematic | extracted conveyor |
+| high-pass | Worst \|f0(N)/(N f0(1)) - 1\| for N = 2, 4, 8, 15, vcm at 0.90 and 1.10 V | at most 5 % | 3.2096 % | ss_cold vcm_level=1.1 | met on the schematic | extracted conveyor |
+| high-pass | Worst peaking over codes 1 to 15, vcm at 0.90 and 1.10 V | at most 1 dB | 0.52943 dB | ss_cold vcm_level=0.9 | met on the schematic | extracted conveyor |
 <!-- end of results -->
 
-The model row compares the Python model of the ladder (model/) with the
-transistors. Its parameters come from block runs of the extracted conveyor at
-each corner, inside the `model` bench.
+The model rows compare the Python model of each ladder (model/) with the
+transistors at code 15. Its parameters come from block runs of the extracted
+conveyor and the passives at each corner, inside each section's `model` bench.
 
 The drawn conveyor has its own configuration, `signoff/dvcc.toml`, which ends
 SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full
 rules, an LVS match, and an X-loop phase margin of at least 55 degrees at the
-five corners for one conveyor loaded as conveyor 2 in the filter. Three planted
-faults are caught. Conveyor 2's Z outputs swapped back fail the wake row, one
-Z+ unit drawn on the wrong bit's cascode line fails LVS, and one bit-3 Z+ unit
-wired to bit 2 in the schematic and the drawing alike fails the code ratio.
+five corners for one conveyor loaded as conveyor 2 in the low-pass filter. Four
+planted faults are caught. Conveyor 2's Z outputs swapped back fail the
+low-pass wake row, one Z+ unit drawn on the wrong bit's cascode line fails LVS,
+one bit-3 Z+ unit wired to bit 2 in the schematic and the drawing alike fails
+the low-pass code ratio, and the grounded inductor's Y inputs swapped (a
+negative inductor, whose output latches) fail the high-pass code ratio.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints. The runs kept outside CI are recorded in
@@ -121,36 +181,42 @@ make test
 
 `make setup` installs the Python packages (numpy, scipy, pytest, matplotlib). `make test` runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, and prints the pending
-list. It takes about ten minutes on 8 cores. `.ci/run` does the same from a clean clone.
+list. It took 44 minutes on 8 cores while other runs shared the machine, and XX minutes alone
+in CI. `.ci/run` does the same from a clean clone.
 
 Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make sim` | the typical AC sweep of codes 1 to 15, printing f0 and peaking for each code |
+| `make sim` | the typical AC sweep of codes 1 to 15 of both sections, printing f0 and peaking for each code |
 | `make layout` | the drawn conveyor, build/layout/dvcc.gds (also run by `make test`) |
 | `make layout-png` | doc/dvcc_layout.png from the GDS |
-| `make results` | the results table above and doc/results_table.rst, from the tables that `make test` left |
+| `make results` | the results table above and doc/tables/results_table.rst, from the tables that `make test` left |
 | `make -j5 outside-ci` | the runs kept outside CI at the five corners |
 | `make -j5 wake-char` | the wake-up at every code, both pd edges and both input levels, at the five corners |
 | `make -j5 bias-lines` | the bias lines over the supply range and their start-up, at the five corners |
-| `make -j5 model-codes` | the model's f0 and Q for every code at the five corners, doc/model_codes.rst |
+| `make -j5 model-codes` | the low-pass model's f0 and Q for every code at the five corners, doc/tables/model_codes.rst |
 | `make -j2 model-histogram` | the code-ratio histogram from the banks' unit mismatch, at both slow and cold corners |
 | `make record-tables` | doc/tables/, the tables of the runs above |
 | `make datasheet-plots` | the datasheet's plots, from the runs above and `make test` |
-| `make crossings` | the shortest benches at the crossings of the specified ranges |
+| `make crossings` | the low-pass section's shortest benches at the crossings of the specified ranges |
+| `make -j6 crossings-hp` | the same for the high-pass section |
+| `make -j5 outside-ci-hp` | the high-pass section's runs kept outside CI |
+| `make -j5 pins` | the vcm, in, ibias, out, code and pd pins of both sections at the five corners |
+| `make -j7 oxide-corner` | the ac bench of both sections on the kit's discrete models, whose gate oxide moves with the process corner |
 
-While designing, one bench at one corner: `signoff sim signoff/nippy_tune.toml ac --corner tt`.
+While designing, one bench at one corner: `signoff sim signoff/nippy_tune.toml ac --corner tt`
+(or `signoff/nippy_tune_hp.toml` for the high-pass section).
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | cells | one block a file, hand-written SPICE |
-| model | the Python model of the ladder's errors and noise, its command bench and its records |
+| model | the Python models of both ladders, their command benches and the records |
 | layout | the Magic script that draws the conveyor, and the script of its picture |
 | benches | ngspice decks, one for each group of rows, the shared tile fixture, and the THD script |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations, the locked limits and the pending list |
 | runs | configurations of the runs kept outside CI |
 | tests | pytest tests of the measurement code, with their cases, and the planted faults |
 | doc | datasheet, design review, design notes, the runs outside CI, the plot and table scripts |
