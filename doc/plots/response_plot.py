@@ -28,7 +28,7 @@ def load(folder):
     return run, curves
 
 
-def plot(curves, corner, out):
+def plot(curves, corner, out, title="Magnitude response"):
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     colors = plt.get_cmap("viridis")
     for code, (frequency, gain) in curves.items():
@@ -39,7 +39,7 @@ def plot(curves, corner, out):
     axes.set_ylim(max(lowest, -80) - 2, 5)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("|out / src| (dB)")
-    axes.set_title(f"Magnitude response, codes 1 to 15, {corner}, conveyors from the extracted netlist", fontsize=9)
+    axes.set_title(f"{title}, codes 1 to 15, {corner}, conveyors from the extracted netlist", fontsize=9)
     axes.grid(True, which="major", linewidth=0.3)
 
     scale = plt.cm.ScalarMappable(cmap=colors, norm=matplotlib.colors.Normalize(1, 15))
