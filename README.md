@@ -181,8 +181,9 @@ make test
 
 `make setup` installs the Python packages (numpy, scipy, pytest, matplotlib). `make test` runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, and prints the pending
-list. It took 44 minutes on 8 cores while other runs shared the machine, and XX minutes alone
-in CI. `.ci/run` does the same from a clean clone.
+list. `.ci/run` does the same from a clean clone, and took 39 minutes on 8 cores at commit
+6f9cd62, against the 30 minutes aimed at. The mismatch rows take most of it: 160 runs of 15
+codes each, about 58% of the CPU time.
 
 Other targets:
 
