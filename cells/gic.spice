@@ -29,7 +29,9 @@ Cwo out vss 50f
 * C2 of nfet gate, as the low-pass section's, sized for the high-pass L
 * rc leads by the conveyors' net lag; here it also loads out by N^2 rc / (4 R1 R3)
 .subckt hp_integrator c2 vss
+* 2/3.95 centres the code ratio between ss_cold and ss_hot
 XRC c2 c2b vss sky130_fd_pr__res_high_po w=2 l=3.95
+* eight 69.4/4 fingers, about 17 pF: with Cs, a nominal Q near 0.8 at tt
 XC2A vss c2b vss vss sky130_fd_pr__nfet_01v8 w=69.4 l=4 ad=20.1 as=20.1 pd=139.38 ps=139.38
 XC2B vss c2b vss vss sky130_fd_pr__nfet_01v8 w=69.4 l=4 ad=20.1 as=20.1 pd=139.38 ps=139.38
 XC2C vss c2b vss vss sky130_fd_pr__nfet_01v8 w=69.4 l=4 ad=20.1 as=20.1 pd=139.38 ps=139.38

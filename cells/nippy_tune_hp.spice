@@ -16,6 +16,8 @@ Cwt vbtail vss 100f
 
 * series Cs, MIM, bottom plate on the input side
 .subckt series_cs in out vss
+* eight 49.76 um squares, about 40 pF: Cs / Ct keeps the passband within -0.7 dB, and with
+* C2 it sets the code-1 cutoff, centred between ff_hot and ss_cold_rclow
 XCS0 out in sky130_fd_pr__cap_mim_m3_1 w=49.76 l=49.76
 XCS1 out in sky130_fd_pr__cap_mim_m3_1 w=49.76 l=49.76
 XCS2 out in sky130_fd_pr__cap_mim_m3_1 w=49.76 l=49.76
