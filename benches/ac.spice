@@ -4,6 +4,9 @@ nippy_tune cutoff and peaking over codes 1 to 15
 .include $ROOT/cells/nippy_tune.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
+* solver: straight to gmin stepping, since plain Newton iteration from the initial guess never
+* converges here, and the KLU sparse solver; both only shorten the run
+.option noopiter klu
 
 * input through the 100 ohm source, output load
 Vin src 0 dc {vcm_level} ac 1
@@ -23,8 +26,7 @@ let f0 = vector(16)
 let peaking = vector(16)
 let n = 1
 while n <= 15
-  alterparam code = $&n
-  reset
+  alter vcode dc = $&n
   ac dec 50 1k 30meg
   let gain = db(v(out)/v(src))
   let gain = gain - gain[0]

@@ -20,16 +20,16 @@ set num_threads=1
 save v(out) v(xdut.c2) i(vidd)
 
 * settled value at code 1, the active operating point as in the wake bench
-alter ecode0 gain = 1
+alter vcode dc = 1
 op
 let out_op = v(out)
 set out_op_value = $&out_op
-alter ecode0 gain = 0
+alter vcode dc = 0
 
 * code 1 is set at 110 us, while pd is high
 stop when time = 110u
 tran 50n 420u 0 50n
-alter ecode0 gain = 1
+alter vcode dc = 1
 resume
 
 * code 0 with pd low: where out and c2 drift, and what the macro draws

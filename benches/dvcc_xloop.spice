@@ -1,5 +1,8 @@
 X-loop stability of one conveyor, loaded as conveyor 2 in the filter, codes 1 and 15
 .option num_threads=1
+* solver: straight to gmin stepping, since plain Newton iteration from the initial guess never
+* converges here, and the KLU sparse solver; both only shorten the run
+.option noopiter klu
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/r0_bank.spice
 * for the ladder's passives; the conveyor itself is the listed cell
@@ -46,8 +49,7 @@ XI vdd pd code0 code1 code2 code3 conveyor_copy iac=1
 .control
 save v(xv.x) v(xv.xs) i(v.xi.vi)
 foreach k 1 15
-  alterparam code = $k
-  reset
+  alter vcode dc = $k
   ac dec 20 100k 1g
 
   * loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)

@@ -20,12 +20,16 @@ XIB mirror vdd tile_ibias
 Vibias mirror ibias 0
 
 * pins through 1 kOhm
+* The code is the voltage of Vcode, {code} unless a deck steps it with `alter vcode dc = N`,
+* which takes effect without a reset; alterparam code with reset works too. Each bit is
+* decoded from it here, with 0.5 added so that a solver's rounding can't move a floor.
 * The code drives are logic on the same vdd, so a high pin carries the supply's ripple.
 Rpd pd_drive pd 1k
-Ecode0 code0_drive 0 vdd 0 {code - 2*floor(code/2)}
-Ecode1 code1_drive 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
-Ecode2 code2_drive 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
-Ecode3 code3_drive 0 vdd 0 {floor(code/8)}
+Vcode code_value 0 {code}
+Bcode0 code0_drive 0 v = v(vdd)*(floor(v(code_value) + 0.5) - 2*floor((v(code_value) + 0.5)/2))
+Bcode1 code1_drive 0 v = v(vdd)*(floor((v(code_value) + 0.5)/2) - 2*floor((v(code_value) + 0.5)/4))
+Bcode2 code2_drive 0 v = v(vdd)*(floor((v(code_value) + 0.5)/4) - 2*floor((v(code_value) + 0.5)/8))
+Bcode3 code3_drive 0 v = v(vdd)*floor((v(code_value) + 0.5)/8)
 Rcode0 code0_drive code0 1k
 Rcode1 code1_drive code1 1k
 Rcode2 code2_drive code2 1k

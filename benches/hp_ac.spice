@@ -4,6 +4,9 @@ nippy_tune_hp cutoff and peaking over codes 1 to 15
 .include $ROOT/cells/nippy_tune_hp.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
+* solver: straight to gmin stepping, since plain Newton iteration from the initial guess never
+* converges here, and the KLU sparse solver; both only shorten the run
+.option noopiter klu
 
 * input through the 100 ohm source, output load
 Vin src 0 dc {vcm_level} ac 1
@@ -24,8 +27,7 @@ save v(out) v(src)
 let f0 = vector(16)
 let peaking = vector(16)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $k
-  reset
+  alter vcode dc = $k
   ac dec 50 1k 30meg
   let gain = db(v(out)/v(src))
   meas ac passband find gain at={$k*500e3}

@@ -4,6 +4,8 @@ Conveyor parameters for the model, loaded as in the filter, codes 1 2 4 8 15
 .include $ROOT/cells/nippy_tune.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
+* the KLU sparse solver, which only shortens the run
+.option klu
 
 * The copies are the same conveyor with its own bias, and differ only in the source that is
 * driven, so every transfer comes out of one AC run.
@@ -47,8 +49,7 @@ save v(xy1.x) i(v.xy1.vr) i(v.xy1.vy1) i(v.xy2.vy2) i(v.xy1.vzp) i(v.xy1.vzn) v(
 optran 1 1 1 0 10u 0
 
 foreach code 1 2 4 8 15
-  alterparam code = $code
-  reset
+  alter vcode dc = $code
 
   * 1 kHz for the gains, conductances and resistances, 1.5 MHz for the phases and capacitances
   * Z- draws from its node, so its current gain is the current into the pin.

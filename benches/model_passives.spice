@@ -36,10 +36,7 @@ let r_c0_ohm = real(z0)
 print rc_ohm r_c0_ohm
 destroy
 
-alter ecode0 gain = 1
-alter ecode1 gain = 1
-alter ecode2 gain = 1
-alter ecode3 gain = 1
+alter vcode dc = 15
 ac lin 1 1k 1k
 let r0_code15_ohm = -1/real(i(vr0))
 print r0_code15_ohm

@@ -26,13 +26,7 @@ optran 1 1 1 0 10u 0
 alter vdd acmag = 1
 
 foreach code 1 15
-  let bit = 0
-  if $code = 15
-    let bit = 1
-  end
-  alter ecode1 gain = $&bit
-  alter ecode2 gain = $&bit
-  alter ecode3 gain = $&bit
+  alter vcode dc = $code
   ac dec 50 1k 30meg
 
   * The source is 1 V, so out is the gain. An exact zero means the ripple never

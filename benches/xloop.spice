@@ -1,5 +1,8 @@
 X-loop stability of both conveyors, opened in place at codes 1 and 15
 .option num_threads=1
+* solver: straight to gmin stepping, since plain Newton iteration from the initial guess never
+* converges here, and the KLU sparse solver; both only shorten the run
+.option noopiter klu
 .include $ROOT/cells/nippy_tune.spice
 .param code = 1
 .include $ROOT/benches/fixture.spice
@@ -44,8 +47,7 @@ XI2 vdd pd code0 code1 code2 code3 filter_copy iac2=1
 .control
 save v(xv1.x1) v(xv1.x1s) i(v.xi1.vi1) v(xv2.x2) v(xv2.x2s) i(v.xi2.vi2)
 foreach k 1 15
-  alterparam code = $k
-  reset
+  alter vcode dc = $k
   ac dec 20 100k 1g
 
   * loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
