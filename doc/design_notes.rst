@@ -442,3 +442,25 @@ was never true. The loop now counts and sets the band's name with ``set``. A
 deck runs its noise first, from a source with an AC value. The model bench
 treats any ngspice error line, a non-zero exit or a missing figure as a failed
 run.
+
+CI took 39 minutes
+------------------
+
+``.ci/run`` took 39 minutes on 8 cores at commit 6f9cd62, against 30 aimed at.
+The benches that step the codes (ac, mismatch, X loop, model) spent most of
+each step outside the AC sweep: at ss_cold one code took about 0.47 s to reset
+the circuit after ``alterparam``, 0.62 s for the operating point (about 350
+Newton iterations, of which the first 100 were a failed direct attempt before
+gmin stepping) and 0.23 s for the sweep (a probe of one mismatch sample, timed
+by ngspice's own ``rusage``, not kept). Halving the AC points saved about 5%.
+The fixture now holds the code as the voltage of one source, Vcode, from which
+four B-sources decode the bits, so that ``alter vcode dc = N`` changes the code
+without a reset (``alterparam code`` with a reset, which the review of the
+landed design asked for, still works, but costs the reset at every code), and the AC decks set ``.option noopiter klu``, which goes
+straight to gmin stepping and solves with KLU. One mismatch sample went from
+22.3 to 10.6 s with the same figures to about 1e-8. The results table moved only
+in the high-pass X-loop margin, from 60.684 to 60.675 degrees at ss_cold, within
+the operating point's tolerance: noopiter alone reads 60.674 and KLU alone
+60.675 (X-loop bench at ss_cold, each option in a copy). ``make test`` went from
+2362 to 874 s (``make test`` at commit 78b100c). The noise deck keeps the Sparse
+solver, since KLU gives wrong ``.noise`` results.
