@@ -1,8 +1,8 @@
 X-loop stability of one conveyor, loaded as conveyor 2 in the filter, codes 1 and 15
 .option num_threads=1
 * solver: straight to gmin stepping, since plain Newton iteration from the initial guess never
-* converges here, and the KLU sparse solver; both only shorten the run
-.option noopiter klu
+* converges here; this only shortens the run
+.option noopiter
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/r0_bank.spice
 * for the ladder's passives; the conveyor itself is the listed cell

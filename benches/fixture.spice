@@ -23,6 +23,8 @@ Vibias mirror ibias 0
 * The code is the voltage of Vcode, {code} unless a deck steps it with `alter vcode dc = N`,
 * which takes effect without a reset; alterparam code with reset works too. Each bit is
 * decoded from it here, with 0.5 added so that a solver's rounding can't move a floor.
+* Decks that step the code keep ngspice's Sparse solver: starting from the previous code's
+* operating point, KLU failed to find the next one in some mismatch samples.
 * The code drives are logic on the same vdd, so a high pin carries the supply's ripple.
 Rpd pd_drive pd 1k
 Vcode code_value 0 {code}

@@ -5,8 +5,8 @@ nippy_tune_hp cutoff and peaking over codes 1 to 15
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
 * solver: straight to gmin stepping, since plain Newton iteration from the initial guess never
-* converges here, and the KLU sparse solver; both only shorten the run
-.option noopiter klu
+* converges here; this only shortens the run
+.option noopiter
 
 * input through the 100 ohm source, output load
 Vin src 0 dc {vcm_level} ac 1

@@ -1,8 +1,8 @@
 X-loop stability of both conveyors of the grounded inductor, opened in place at codes 1 and 15
 .option num_threads=1
 * solver: straight to gmin stepping, since plain Newton iteration from the initial guess never
-* converges here, and the KLU sparse solver; both only shorten the run
-.option noopiter klu
+* converges here; this only shortens the run
+.option noopiter
 .include $ROOT/cells/nippy_tune_hp.spice
 .param code = 1
 .include $ROOT/benches/fixture.spice

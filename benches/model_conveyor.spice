@@ -4,8 +4,6 @@ Conveyor parameters for the model, loaded as in the filter, codes 1 2 4 8 15
 .include $ROOT/cells/nippy_tune.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
-* the KLU sparse solver, which only shortens the run
-.option klu
 
 * The copies are the same conveyor with its own bias, and differ only in the source that is
 * driven, so every transfer comes out of one AC run.

@@ -4,8 +4,6 @@ High-pass passives for the model: Cs, C2 with rc, the R0 pair at codes 1 and 15
 .include $ROOT/cells/nippy_tune_hp.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
-* the KLU sparse solver, which only shortens the run
-.option klu
 
 * each branch at vcm with 1 V of AC, Cs with its out side held at vcm
 Vcs cs_in 0 dc {vcm_level} ac 1
