@@ -28,8 +28,9 @@ Every figure below is untrimmed, with a 100 ohm source, a 2 pF load, the input
 biased at vcm and vcm fed through 50 ohm, and says where it comes from: the
 model, or the transistors with every conveyor as the drawn conveyor's extracted
 netlist (capacitance only) and the bias cell, the R0 banks and the passives from
-their schematics. The specification tables and the code tables come from
-``make test`` at commit 9d224db. The other tables and plots come from the runs
+their schematics. The specification table comes from ``make test`` at commit
+78b100c and the code tables from ``make test`` at commit 9d224db, which gave the
+same figures. The other tables and plots come from the runs
 kept outside CI, made with the make target named beside each, and Runs outside
 CI (doc/outside_ci.rst) describes each run with its commit. The five corners are:
 
@@ -369,7 +370,7 @@ at commit 9d224db:
 
 .. image:: f0_error.png
 
-The code ratio stays within 3.3% at every corner. The absolute cutoff follows
+The code ratio is at most 3.34% (ss_cold). The absolute cutoff follows
 the res_high_po resistors: at code 1 it spans 82.0 kHz (ff_hot) to 120.4 kHz
 (ss_cold_rclow). The gain at ten times f0, against the gain at 1 kHz, is
 -41.2 dB at code 1, -40.7 dB at code 4 and -36.8 dB at code 15 at tt. At
@@ -408,7 +409,7 @@ settles from the parked state. The wake-up was run at every code, with the input
 
 .. include:: tables/wake_char.rst
 
-Every code settles to within 2 mV of its final value within 14.5 us of pd
+Every code settles to within 2 mV of its final value within 14.6 us of pd
 falling, and to within 0.1% of its step within 22.3 us, at every corner and
 both input levels. The error from 40 us on is at most 0.10 mV. The output parks
 at vcm within 0.4 us of pd rising. A residue under 0.1 mV then decays with the
@@ -477,7 +478,7 @@ corners and puts 4000 draws of the banks through the model:
 
 .. include:: tables/histogram.rst
 
-At ss_cold, where the code ratio is 3.17% without mismatch, 99.98% of the draws
+At ss_cold, where the code ratio is 3.19% without mismatch, 99.98% of the draws
 stay within the 5% row. At ss_cold_rclow all do. The CI row's own 40 samples
 draw every device and all meet the ratio and peaking rows at both corners.
 

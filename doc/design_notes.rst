@@ -25,8 +25,8 @@ with R1 = R3 = R / sqrt 2 and C2 = 2 C0 gives::
 
 The code ratio f0(N) / (N f0(1)) rests on mirror ratios, Q on R0 / R, and only
 R C0 sets the cutoff. With R1 = R3 = 26.4 kOhm, C0 = 20.2 pF of gate beside the
-2 pF load and C2 = 44.6 pF, the cutoff is 97.9 kHz at code 1 and 1450.4 kHz at
-code 15 at tt (``make test`` at commit 6b3d67c). R1 and R3 are equal so that
+2 pF load and C2 = 44.6 pF, the cutoff is 97.9 kHz at code 1 and 1449.0 kHz at
+code 15 at tt (``make test`` at commit 9686201). R1 and R3 are equal so that
 both X loops have the same gain, X pole and compensation (1.25 pF of MIM on each
 gate line gn). No capacitor goes on X, whose current the banks would copy as a
 phase lead.
@@ -81,7 +81,7 @@ to their off rails. The pdb line runs through dpfic into both conveyors and
 takes gn, the mirror gate and md to vdd and nd to vss. Two lvt 4/0.35 park
 switches tie out and c2 to vcm, and a wake therefore starts with no inductor
 current. The inverters are L = 1 against leakage, and the section draws 0.098 uA
-powered down at ff_hot (``make test`` at commit 6b3d67c).
+powered down at ff_hot (``make test`` at commit 9686201).
 
 R0 bank and passives
 --------------------
@@ -95,14 +95,14 @@ C0 (ten 66.7/4 fingers) and C2 (twenty 73.4/4) are nfet_01v8 gates in inversion
 at vcm. In the combined models that signoff loads they move 0.6% over the
 corners where a MIM moves 13%, so res_high_po alone spreads the code-1 cutoff,
 from 82.0 kHz at ff_hot to 120.4 kHz at ss_cold_rclow (``make test`` at commit
-6b3d67c). The kit's discrete models also move the oxide, which puts the band at
+9686201). The kit's discrete models also move the oxide, which puts the band at
 about 79.5 to 123.9 kHz (Runs outside CI, Oxide corner). L = 4 keeps each
 finger's channel below 0.2 degrees of phase at 2 MHz, by hand.
 
 rc, a res_high_po strip of 2/0.65 in series with C2, leads by the conveyors' net
 lag plus the source's term, which both scale with the code. It is centred
-between ss_cold and ss_hot, and the code ratio is at worst 3.26% at ss_cold
-(``make test`` at commit 6b3d67c).
+between ss_cold and ss_hot, and the code ratio is at worst 3.34% at ss_cold
+(``make test`` at commit 9686201).
 
 High-pass section
 =================
@@ -155,7 +155,29 @@ vcm is 1.00 V behind 50 ohm, the largest source resistance the macro allows. It
 matters, because R0 and the X resistors return their signal current through it
 and the conveyors sense vcm (the high-pass conveyor 1 as a Y input). The vcm
 window rows run the ac bench at 0.90 and 1.10 V. A bench that runs several
-copies of a section gives each its own vcm source and 50 ohm.
+copies of a section gives each its own vcm source and 50 ohm. The code is the
+voltage of one source, Vcode, from which four B-sources drive the code pins at
+vdd or 0 V through 1 kOhm each, and a deck steps the code with ``alter vcode dc
+= N``.
+
+Model
+=====
+
+model/ holds each ladder as its nodal equations in s: ``model/ladder.py`` the
+low-pass section (nodes n1, n2 and c2) and ``model/highpass.py`` the high-pass
+section (in, out, c2 and vcm). Each conveyor is a Y gain and a Z gain, each with
+a phase linear in frequency and fitted at 1.5 MHz, an X resistance, and the Z
+pins' conductance and capacitance; a bank copies its X current by the weight of
+each code bit, measured bit by bit (nominally 1, 2, 4 and 8). The cutoff is the -3 dB point of the solved
+response, and a right-half-plane pole of the determinant is reported as an
+unstable ladder. The command benches (``model/bench.py`` and
+``model/bench_hp.py``) run block decks on transistors at the corner: the drawn
+conveyor loaded as in the filter, the passives, and for the low-pass section the
+Z noise. They build the parameter file from those runs, predict every code, and
+compare f0 at code 15 with the transistor filter. The low-pass model has no vcm
+node, so vcm is ideal in it while the transistor benches feed it through 50 ohm.
+The high-pass model carries vcm as a node behind 50 ohm, since there conveyor 1
+senses vcm directly (High-pass model read 1% high at code 15).
 
 Design failures
 ===============
@@ -257,7 +279,7 @@ Supply budget
 An operating point at tt, code 15, input at vcm, on the schematic conveyor
 (probe deck) gives these branches, 797 uA from vdd in all. The supply row, which
 also counts ibias, reads 805 uA on the extracted conveyor (``make test`` at
-commit 6b3d67c).
+commit 9686201).
 
 =======================================================  ====
 Branch                                                    uA
@@ -430,7 +452,9 @@ conveyor block lacked the 10 fF wire estimate on x, whose current the banks copy
 as a lead, and the capacitance of the R0 bank (0.22 pF at ss_cold) loaded out
 unseen. With these two, the Y pins' capacitance and the wire estimates on n1, n2
 and c2 in the model, the error at tt fell from 0.90 to 0.40% (model bench), and
-it is at most 0.67% over the corners (Runs outside CI, Model at every code).
+it was at most 0.67% over the corners with an ideal vcm in the benches. With vcm
+behind 50 ohm, which the low-pass model leaves out, it reads 0.42 to 0.80%
+(Runs outside CI, Model at every code).
 
 Block decks that printed nothing
 --------------------------------
@@ -456,11 +480,12 @@ by ngspice's own ``rusage``, not kept). Halving the AC points saved about 5%.
 The fixture now holds the code as the voltage of one source, Vcode, from which
 four B-sources decode the bits, so that ``alter vcode dc = N`` changes the code
 without a reset (``alterparam code`` with a reset, which the review of the
-landed design asked for, still works, but costs the reset at every code), and the AC decks set ``.option noopiter klu``, which goes
-straight to gmin stepping and solves with KLU. One mismatch sample went from
-22.3 to 10.6 s with the same figures to about 1e-8. The results table moved only
-in the high-pass X-loop margin, from 60.684 to 60.675 degrees at ss_cold, within
-the operating point's tolerance: noopiter alone reads 60.674 and KLU alone
-60.675 (X-loop bench at ss_cold, each option in a copy). ``make test`` went from
-2362 to 874 s (``make test`` at commit 78b100c). The noise deck keeps the Sparse
-solver, since KLU gives wrong ``.noise`` results.
+landed design asked for, still works, but costs the reset at every code), and
+the AC decks set ``.option noopiter``, which goes straight to gmin stepping. One
+mismatch sample went from 22.3 to 12.7 s with the same figures to about 1e-8.
+KLU took it to 10.6 s, but from the previous code's operating point it failed to
+find the next one in 23 of the 120 samples of the model's conveyor block with
+mismatch at ss_cold and ss_cold_rclow (``make model-histogram`` at commit
+9686201). All 23 converge with the Sparse solver (each deck rerun without the
+option), so the decks keep Sparse. The noise deck sets Sparse itself, since KLU
+gives wrong ``.noise`` results. CI_TIME_SENTENCE

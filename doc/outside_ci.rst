@@ -4,9 +4,12 @@ Runs outside CI
 These runs are too long for CI or answer one question once. Each section gives
 the make target that made it, and every table in doc/tables/ is generated from
 the run folders by ``make record-tables``, with the commit the runs were made
-at in its first line. Every run here was made at commit 9bcfba1, and the
-crossings at 897bcdb, which differs only in the Makefile. The later commits
-change no circuit or bench. ``runs/outside_ci.toml`` simulates both conveyors as the
+at in its first line. Every run here was rerun after the benches came to feed
+vcm through 50 ohm: the crossings of both sections, the oxide corner and the
+model runs at commit 62df544, and the rest at 9686201. Between the two, only
+the solver option of the decks that step the code changed (the ac, mismatch,
+X-loop and model block decks, none of which the runs at 9686201 use) and a
+comment in the fixture; the later commits change no circuit or bench. ``runs/outside_ci.toml`` simulates both conveyors as the
 drawn conveyor's extracted netlist, with the bias cell, the R0 bank and the
 passives from their schematics, at the five corners of the locked limits.
 ``runs/bias_lines.toml`` simulates the bias cell alone, ``runs/wake_char.toml``
@@ -60,7 +63,7 @@ failed.
 
 Every code settles to within 2 mV and to within 0.1% of its step at every
 corner and both input levels, and parks within 0.4 us of pd rising. The worst
-time to 2 mV is 14.5 us (ff_hot, code 1, input above vcm), against the wake
+time to 2 mV is 14.55 us (ff_hot, code 1, input above vcm), against the wake
 row's 40 us, and the worst error from 40 us is 0.10 mV (ss_cold_rclow, code 5,
 input below vcm). Code 1 is the slowest, since its ladder is the slowest.
 The error at 40 us, per code:
@@ -218,7 +221,9 @@ at code 15 by contributor beside the transistors' ``.noise`` figure
 
 .. include:: tables/model_noise.rst
 
-The model agrees with the transistors within 0.7% at code 15 at every corner.
+The model agrees with the transistors within 0.8% at code 15 at every corner.
+It has no vcm node, while the benches feed vcm through 50 ohm; with an ideal vcm
+in the benches it agreed within 0.67% (runs at commit 9bcfba1).
 Conveyor 1's Z+ noise, which acts as a series voltage in the inductor, is the
 largest contributor at every corner.
 
@@ -238,11 +243,11 @@ sign-off figure.
 
 .. include:: tables/histogram.rst
 
-At ss_cold the nominal code ratio is 3.17%, and the banks' mismatch adds a
+At ss_cold the nominal code ratio is 3.19%, and the banks' mismatch adds a
 spread of 0.50%: 99.98% of the draws stay within the 5% row and the worst
-reads 5.02%. At ss_cold_rclow 100% stay within 5%. The CI mismatch row, 40
+reads 5.04%. At ss_cold_rclow 100% stay within 5%. The CI mismatch row, 40
 samples with every device drawn, reads 1.7 to 4.3% at ss_cold and 0.3 to 2.6%
-at ss_cold_rclow (``make test`` at commit 6b3d67c).
+at ss_cold_rclow (``make test`` at commit 9686201).
 
 Code 0 with pd low
 ------------------
@@ -324,7 +329,8 @@ at the five corners and at sf and fs under ss_hot's conditions, with both
 conveyors the drawn conveyor's extracted netlist and the bias cell, the R0 bank
 and the passives from their schematics, as in CI, and ``signoff sim`` at tt on
 the combined models beside them. Both sections run, the high-pass one with
-``benches/hp_ac.spice``. The runs were made at commit 5d734d4.
+``benches/hp_ac.spice``. The runs were made at commit 62df544, with the same
+figures as at 5d734d4.
 
 .. include:: tables/oxide_corner.rst
 
@@ -356,9 +362,7 @@ every conveyor the drawn conveyor's extracted netlist. ``make -j5
 outside-ci-hp`` runs the feed-through in power-down and the output offset at
 the five corners, the 600 mVpp THD at ss_cold and ss_hot, and the response at
 tt. ``make -j6 crossings-hp`` runs ac, xloop, wake and tran at the six
-crossings above with the schematic conveyor (``runs/crossings_hp.toml``). The
-runs were made at commit 5d734d4 with the new decks and configurations still
-uncommitted. They were committed unchanged after the runs.
+crossings above with the schematic conveyor (``runs/crossings_hp.toml``).
 
 Gain from the source to out in dB while pd is high
 (``benches/hp_feedthrough.spice``):
@@ -399,8 +403,7 @@ Pins
 ----
 
 ``make -j5 pins`` runs ``benches/pins.spice`` and ``benches/pins_hp.spice`` at
-the five corners (commit 5d734d4, the decks then uncommitted and committed
-unchanged). DC figures are read at the end of a 60 us transient at code 15, the
+the five corners. DC figures are read at the end of a 60 us transient at code 15, the
 vcm pin's AC current as the fundamental of a 300 mVpp tone at 1.5 MHz, the
 output resistance with 1 uA of AC into out and the input source at AC ground,
 and each threshold from a DC sweep of one pin, 50 mV steps and then 2 mV steps

@@ -181,9 +181,9 @@ make test
 
 `make setup` installs the Python packages (numpy, scipy, pytest, matplotlib). `make test` runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, and prints the pending
-list. `make test` took 874 s on 8 cores at commit 78b100c; `.ci/run` does the same from a
-clean clone, within the 30 minutes aimed at (its time at the last commit is in the closing
-lines of its log).
+list. `.ci/run` does the same from a clean clone with an empty HOME, and took 798 s (13.3
+minutes, of which `make test` 795 s) on 8 cores at commit 9686201, within the 30 minutes aimed
+at.
 
 Other targets:
 
