@@ -488,4 +488,6 @@ find the next one in 23 of the 120 samples of the model's conveyor block with
 mismatch at ss_cold and ss_cold_rclow (``make model-histogram`` at commit
 9686201). All 23 converge with the Sparse solver (each deck rerun without the
 option), so the decks keep Sparse. The noise deck sets Sparse itself, since KLU
-gives wrong ``.noise`` results. CI_TIME_SENTENCE
+gives wrong ``.noise`` results. ``.ci/run`` took 798 s on 8 cores at commit
+9686201, with KLU still set; Sparse makes the decks that step the code slower
+again, by as much as in the mismatch sample above (12.7 against 10.6 s).
