@@ -11,7 +11,10 @@ XI c2 0 integrator
 Vc0 out 0 dc {vcm_level} ac 1
 XC0 out 0 shunt_c0
 Vr0 r0 0 dc {vcm_level} ac 1
-XR0 r0 vcm code0 code1 code2 code3 vdd 0 r0_bank
+XR0 r0 r0_vcm code0 code1 code2 code3 vdd 0 r0_bank
+* The bank returns to a vcm of its own, because the model places the fixture's 50 ohm on vcm
+* apart from R0.
+Vr0vcm r0_vcm 0 dc {vcm_level}
 
 Vpd pd_drive 0 dc 0
 

@@ -168,16 +168,16 @@ low-pass section (nodes n1, n2 and c2) and ``model/highpass.py`` the high-pass
 section (in, out, c2 and vcm). Each conveyor is a Y gain and a Z gain, each with
 a phase linear in frequency and fitted at 1.5 MHz, an X resistance, and the Z
 pins' conductance and capacitance; a bank copies its X current by the weight of
-each code bit, measured bit by bit (nominally 1, 2, 4 and 8). The cutoff is the -3 dB point of the solved
-response, and a right-half-plane pole of the determinant is reported as an
-unstable ladder. The command benches (``model/bench.py`` and
+each code bit, measured bit by bit (nominally 1, 2, 4 and 8). Both models
+carry vcm as a node behind the fixture's 50 ohm, into which R0 and both X
+currents return and which one conveyor of each section senses on a Y input. The
+cutoff is the -3 dB point of the solved response, and a right-half-plane pole of
+the determinant is reported as an unstable ladder. The command benches (``model/bench.py`` and
 ``model/bench_hp.py``) run block decks on transistors at the corner: the drawn
 conveyor loaded as in the filter, the passives, and for the low-pass section the
 Z noise. They build the parameter file from those runs, predict every code, and
-compare f0 at code 15 with the transistor filter. The low-pass model has no vcm
-node, so vcm is ideal in it while the transistor benches feed it through 50 ohm.
-The high-pass model carries vcm as a node behind 50 ohm, since there conveyor 1
-senses vcm directly (High-pass model read 1% high at code 15).
+compare f0 at code 15 with the transistor filter. The passives block measures
+R0 against an ideal vcm of its own, since the model places the 50 ohm apart.
 
 Design failures
 ===============
@@ -452,8 +452,19 @@ conveyor block lacked the 10 fF wire estimate on x, whose current the banks copy
 as a lead, and the capacitance of the R0 bank (0.22 pF at ss_cold) loaded out
 unseen. With these two, the Y pins' capacitance and the wire estimates on n1, n2
 and c2 in the model, the error at tt fell from 0.90 to 0.40% (model bench), and
-it was at most 0.67% over the corners with an ideal vcm in the benches. With vcm
-behind 50 ohm, which the low-pass model leaves out, it reads 0.42 to 0.80%
+it was at most 0.67% over the corners with an ideal vcm in the benches.
+
+Low-pass model read 0.8% high once vcm had 50 ohm
+-------------------------------------------------
+
+When the benches came to feed vcm through 50 ohm, the low-pass model's error at
+code 15 rose to 0.42 to 0.80% (worst at ss_hot; Runs outside CI, Model at every
+code, at commit 62df544), because the model had no vcm node: R0 and both X
+currents return through that 50 ohm, and conveyor 2 senses vcm on Y2. Its
+passives block also measured R0 through the fixture's vcm, which put the 50 ohm
+into the unit resistance as if it scaled with the code. The model now carries
+vcm as a node with 50 ohm, as the high-pass model does, and the block measures
+R0 against an ideal vcm. The error is then 0.20 to 0.58% over the five corners
 (Runs outside CI, Model at every code).
 
 Block decks that printed nothing

@@ -226,5 +226,5 @@ capacitors and the whole macro by hand calculation, and found H1 to H5.
      - minor
      - Every bench of both sections feeds vcm through 50 ohm, and the
        datasheet states 50 ohm as the most the tile's vcm source may have.
-       The high-pass model carries vcm as a node with that resistance.
+       Both models carry vcm as a node with that resistance.
      - every row of both configurations; the model rows.

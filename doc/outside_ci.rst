@@ -221,9 +221,7 @@ at code 15 by contributor beside the transistors' ``.noise`` figure
 
 .. include:: tables/model_noise.rst
 
-The model agrees with the transistors within 0.8% at code 15 at every corner.
-It has no vcm node, while the benches feed vcm through 50 ohm; with an ideal vcm
-in the benches it agreed within 0.67% (runs at commit 9bcfba1).
+The model agrees with the transistors within MODEL_MAX% at code 15 at every corner.
 Conveyor 1's Z+ noise, which acts as a series voltage in the inductor, is the
 largest contributor at every corner.
 

@@ -16,10 +16,12 @@ PARENTS = ("cells/dpfic.spice", "cells/nippy_tune.spice")
 DECKS = ("model_conveyor", "model_passives", "model_noise", "model_filter")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
-# the bench's own source and load, and the wire estimates on n1, n2 and c2 in cells/dpfic.spice
+# the bench's own source and load, the wire estimates on n1, n2 and c2 in cells/dpfic.spice, and
+# the source resistance of vcm in benches/fixture.spice
 SOURCE_OHM = 100.0
 LOAD_F = 2e-12
 WIRE_F = 50e-15
+VCM_OHM = 50.0
 F_REF_HZ = 1.5e6
 
 
@@ -175,6 +177,7 @@ def build_params(env, conveyor, passives, noise_freq, zp, zn):
             "c0_f": need(passives, "c0_f"),
             "cload_f": LOAD_F,
             "r0_unit_ohm": need(passives, "r0_code1_ohm"),
+            "rvcm_ohm": VCM_OHM,
             "c_n1_f": WIRE_F,
             "c_n2_f": WIRE_F + need(passives, "r0_code15_f"),
             "c_c2_f": WIRE_F,

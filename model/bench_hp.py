@@ -13,10 +13,8 @@ PARENTS = ("cells/dpfic.spice", "cells/gic.spice", "cells/nippy_tune_hp.spice")
 # conveyors alike (the X resistor and its wiring, the gate line), so it stands for these too.
 DECKS = ("model_conveyor", "model_hp_passives", "model_hp_filter")
 
-# wire estimates on out and c2 in cells/gic.spice, and the source resistance of vcm in
-# benches/fixture.spice
+# wire estimates on out and c2 in cells/gic.spice
 WIRE_F = 50e-15
-VCM_OHM = 50.0
 
 
 def build_params(env, conveyor, passives):
@@ -38,7 +36,7 @@ def build_params(env, conveyor, passives):
             "c2_f": need(passives, "c2_f"),
             "cload_f": bench.LOAD_F,
             "r0_unit_ohm": highpass.R0_BANKS * need(passives, "r0_code1_ohm"),
-            "rvcm_ohm": VCM_OHM,
+            "rvcm_ohm": bench.VCM_OHM,
             "c_in_f": need(passives, "cs_bottom_f"),
             "c_out_f": WIRE_F + need(passives, "r0_code15_f"),
             "c_c2_f": WIRE_F,

@@ -17,8 +17,8 @@ SWEEP_HIGH_HZ = 100e6
 POINTS_PER_DECADE = 200
 HALF_POWER = 1 / math.sqrt(2)
 
-N1, N2, C2 = 0, 1, 2
-NODE = {"n1": N1, "n2": N2, "c2": C2}
+N1, N2, C2, VCM = 0, 1, 2, 3
+NODE = {"n1": N1, "n2": N2, "c2": C2, "vcm": VCM}
 
 PASSIVES = {
     "rs_ohm": 0.0,
@@ -32,6 +32,8 @@ PASSIVES = {
 }
 # optional: wiring, the R0 bank's own capacitance and the like on each node
 NODE_CAPACITANCE = ("c_n1_f", "c_n2_f", "c_c2_f")
+# optional: the source resistance of vcm, 0 where vcm is ideal
+VCM_SOURCE = ("rvcm_ohm",)
 # optional: input capacitance of each Y pin
 Y_CAPACITANCE = ("c_y1_f", "c_y2_f")
 GAINS = {
@@ -137,7 +139,7 @@ def check_swapped(params, conveyor):
 
 def validate(params):
     check_header(params)
-    check_passives(params, PASSIVES, NODE_CAPACITANCE)
+    check_passives(params, PASSIVES, NODE_CAPACITANCE + VCM_SOURCE)
     for conveyor, gains in GAINS.items():
         check_conveyor(params, conveyor, gains, BANKS[conveyor])
     check_swapped(params, "conveyor2")
@@ -249,15 +251,20 @@ def conveyor2_pins(params):
 # nodal equations
 
 def ladder_admittance(params, code, s, phase=True):
-    """Currents leaving n1, n2 and c2 through everything but the source, per volt at each node.
+    """Currents leaving n1, n2, c2 and vcm through everything but the source, per volt at each node.
 
-    With Z2+ on n2 and Z2- on n1 (a swapped pair exchanges the two nodes):
+    Each conveyor's X current is i = (b1 V_y1 - b2 V_y2) / (R + r_x), returned into vcm through
+    its resistor: i1 = (b11 V_n1 - b12 V_n2) / (R1 + r_x) and i2 = (b21 V_c2 - b22 V_vcm) / (R3 + r_x).
+    A Z pin carries a N i. With Z2+ on n2 and Z2- on n1 (a swapped pair exchanges the two nodes):
 
-    c2:  (Y_C2 + y1+) V_c2 - gm1+ (b11 V_n1 - b12 V_n2) = 0
-    n2:  (s (C0 + Cload) + N / R0u + y2+) V_n2 - gm2+ b21 V_c2 = 0
-    n1:  y2- V_n1 + gm2- b21 V_c2 = current from the source
+    c2:  (Y_C2 + y1+) V_c2 - a1+ N i1 = 0
+    n2:  (s (C0 + Cload) + y2+) V_n2 + G0 (V_n2 - V_vcm) - a2+ N i2 = 0
+    n1:  y2- V_n1 + a2- N i2 = current from the source
+    vcm: V_vcm + Rvcm (G0 (V_vcm - V_n2) - i1 - i2) = 0
 
-    Each Z pin's y is g + s C, and every node also carries its wiring and Y-pin capacitance.
+    with G0 = N / R0u. Each Z pin's y is g + s C, and every node but vcm also carries its wiring
+    and Y-pin capacitance. The vcm row is the source loop of the fixture's vcm, so Rvcm = 0 (an
+    ideal vcm) needs no special case.
     """
     s = np.atleast_1d(np.asarray(s, dtype=complex))
     passives = params["passives"]
@@ -272,13 +279,19 @@ def ladder_admittance(params, code, s, phase=True):
 
     # conveyor 2, X follows c2 across R3 with Y2 on vcm
     beta21 = gain(second["beta_y1"], s, f_ref, phase)
+    beta22 = gain(second["beta_y2"], s, f_ref, phase)
     gm2_zp = transconductance(second, "zp", passives["r3_ohm"], code, s, f_ref, phase)
     gm2_zn = transconductance(second, "zn", passives["r3_ohm"], code, s, f_ref, phase)
 
-    y = np.zeros((s.size, 3, 3), dtype=complex)
+    y = np.zeros((s.size, 4, 4), dtype=complex)
 
-    # passives
-    y[:, N2, N2] += s * (passives["c0_f"] + passives["cload_f"]) + code / passives["r0_unit_ohm"]
+    # passives, with the R0 bank from n2 to vcm
+    y[:, N2, N2] += s * (passives["c0_f"] + passives["cload_f"])
+    g0 = code / passives["r0_unit_ohm"]
+    y[:, N2, N2] += g0
+    y[:, VCM, VCM] += g0
+    y[:, N2, VCM] -= g0
+    y[:, VCM, N2] -= g0
     y[:, C2, C2] += c2_branch(passives, s)
     for node, key in zip((N1, N2, C2), NODE_CAPACITANCE):
         y[:, node, node] += s * passives.get(key, 0.0)
@@ -297,8 +310,22 @@ def ladder_admittance(params, code, s, phase=True):
     delivered, drawn = conveyor2_pins(params)
     y[:, delivered, C2] -= gm2_zp * beta21
     y[:, drawn, C2] += gm2_zn * beta21
+    y[:, delivered, VCM] += gm2_zp * beta22
+    y[:, drawn, VCM] -= gm2_zn * beta22
     y[:, delivered, delivered] += z_admittance(second, "zp", code, s)
     y[:, drawn, drawn] += z_admittance(second, "zn", code, s)
+
+    # both X currents return into vcm through R1 and R3
+    g_x1 = 1 / (passives["r1_ohm"] + first["r_x_ohm"])
+    g_x2 = 1 / (passives["r3_ohm"] + second["r_x_ohm"])
+    y[:, VCM, N1] -= g_x1 * beta11
+    y[:, VCM, N2] += g_x1 * beta12
+    y[:, VCM, C2] -= g_x2 * beta21
+    y[:, VCM, VCM] += g_x2 * beta22
+
+    # vcm source loop
+    y[:, VCM, :] *= passives.get("rvcm_ohm", 0.0)
+    y[:, VCM, VCM] += 1
     return y
 
 
@@ -461,10 +488,12 @@ def noise_densities(params, code, freq, temp_k=None):
     # transfer to out from vin and from a unit current at each node
     voltages = node_voltages(params, code, freq)[:, N2, :]
     voltage_gain = voltages[:, N1]
+    # A current into vcm enters its source loop as Rvcm times the current.
     to_out = {
         N1: passives["rs_ohm"] * voltage_gain,
         N2: voltages[:, N2],
         C2: voltages[:, C2],
+        VCM: passives.get("rvcm_ohm", 0.0) * voltages[:, VCM],
     }
 
     # Z noise tables
@@ -483,7 +512,7 @@ def noise_densities(params, code, freq, temp_k=None):
         "conveyor2_zp": zp * np.abs(to_out[delivered]) ** 2,
         "conveyor2_zn": zn * np.abs(to_out[drawn]) ** 2,
         "rs": four_kt * passives["rs_ohm"] * np.abs(voltage_gain) ** 2,
-        "r0": four_kt * code / passives["r0_unit_ohm"] * np.abs(to_out[N2]) ** 2,
+        "r0": four_kt * code / passives["r0_unit_ohm"] * np.abs(to_out[N2] - to_out[VCM]) ** 2,
         "rc": four_kt * passives["rc_ohm"] * np.abs(branch) ** 2 * np.abs(to_out[C2]) ** 2,
     }
 

@@ -147,6 +147,34 @@ def test_normal_wiring_is_stable():
         assert np.all(ladder.natural_frequencies(nominal(), code).real < 0)
 
 
+@pytest.mark.parametrize("code", [1, 15])
+def test_vcm_source_resistance(code):
+    # R0 and both X currents return into vcm, whose 50 ohm conveyor 2 then sees on Y2.
+    params = ideal()
+    rvcm = 50.0
+    params["passives"]["rvcm_ohm"] = rvcm
+    gm = code / R
+    g0 = code / params["passives"]["r0_unit_ohm"]
+    freq = np.array([0.3, 1.0, 3.0]) * ideal_natural_hz(code)
+
+    expected = []
+    for f in freq:
+        s = 2j * math.pi * f
+        # unknowns V_n2, V_c2, V_vcm with V_n1 = 1 (no source resistance)
+        # i1 = (V_n1 - V_n2) / R and i2 = (V_c2 - V_vcm) / R
+        matrix = np.array([
+            [s * C0 + g0, -gm, -g0 + gm],
+            [gm, s * C0, 0],
+            [-g0 + 1 / R, -1 / R, 1 / rvcm + g0 + 1 / R],
+        ])
+        expected.append(np.linalg.solve(matrix, [0, gm, 1 / R])[0])
+    assert ladder.response(params, code, freq) == pytest.approx(np.array(expected), rel=1e-9)
+
+    # an ideal vcm leaves the Butterworth ladder as it was
+    params["passives"]["rvcm_ohm"] = 0.0
+    assert ladder.cutoff(params, code)[0] == pytest.approx(ideal_natural_hz(code), rel=1e-4)
+
+
 # noise
 
 @pytest.mark.parametrize("code", [1, 15])

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import bench  # noqa: E402
-from model import bench_hp, highpass  # noqa: E402
+from model import bench_hp, highpass, ladder  # noqa: E402
 
 R_LOAD = 29.0e3
 R_X = 100.0
@@ -135,6 +135,18 @@ HP_PASSIVES = {
     "r0_code15_f": 0.39e-12,
 }
 HP_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"}
+
+
+def test_low_pass_parameters_known_answer():
+    passives = {"rc_ohm": 300.0, "c2_f": 44.6e-12, "c0_f": 20.2e-12, "r0_code1_ohm": 55.2e3,
+                "r0_code15_f": 0.22e-12}
+    params = bench.build_params(HP_ENV, block_figures(), passives, [1.0, 1e9], [1e-24, 1e-24],
+                                [1e-24, 1e-24])
+    params = ladder.validate(params)
+    assert params["passives"]["rvcm_ohm"] == 50.0
+    assert params["passives"]["r0_unit_ohm"] == pytest.approx(55.2e3)
+    assert params["passives"]["c_n2_f"] == pytest.approx(50e-15 + 0.22e-12)
+    assert "alpha_zn" in params["conveyor2"] and "alpha_zn" not in params["conveyor1"]
 
 
 def test_high_pass_parameters_known_answer():
