@@ -29,8 +29,8 @@ biased at vcm and vcm fed through 50 ohm, and says where it comes from: the
 model, or the transistors with every conveyor as the drawn conveyor's extracted
 netlist (capacitance only) and the bias cell, the R0 banks and the passives from
 their schematics. The specification table comes from ``make test`` at commit
-78b100c and the code tables from ``make test`` at commit 9d224db, which gave the
-same figures. The other tables and plots come from the runs
+ef2ef3b and the code tables from ``make test`` at commit 9d224db, which gave the
+same code figures. The other tables and plots come from the runs
 kept outside CI, made with the make target named beside each, and Runs outside
 CI (doc/outside_ci.rst) describes each run with its commit. The five corners are:
 
@@ -478,7 +478,7 @@ corners and puts 4000 draws of the banks through the model:
 
 .. include:: tables/histogram.rst
 
-At ss_cold, where the code ratio is 3.19% without mismatch, 99.98% of the draws
+At ss_cold, where the code ratio is 3.28% without mismatch, 99.95% of the draws
 stay within the 5% row. At ss_cold_rclow all do. The CI row's own 40 samples
 draw every device and all meet the ratio and peaking rows at both corners.
 

@@ -500,5 +500,9 @@ mismatch at ss_cold and ss_cold_rclow (``make model-histogram`` at commit
 9686201). All 23 converge with the Sparse solver (each deck rerun without the
 option), so the decks keep Sparse. The noise deck sets Sparse itself, since KLU
 gives wrong ``.noise`` results. ``.ci/run`` took 798 s on 8 cores at commit
-9686201, with KLU still set; Sparse makes the decks that step the code slower
-again, by as much as in the mismatch sample above (12.7 against 10.6 s).
+9686201, with KLU still set. Sparse is slower on the decks that step the code:
+the mismatch sample above took 12.7 s against 10.6 s with KLU. Against
+``make test`` at commit 9d224db, the results table at ef2ef3b moved in the
+high-pass X-loop margin alone, from 60.684 to 60.674 degrees at ss_cold, within
+the operating point's tolerance, besides the low-pass model row, which the
+model's vcm node changed (Low-pass model read 0.8% high once vcm had 50 ohm).

@@ -5,11 +5,13 @@ These runs are too long for CI or answer one question once. Each section gives
 the make target that made it, and every table in doc/tables/ is generated from
 the run folders by ``make record-tables``, with the commit the runs were made
 at in its first line. Every run here was rerun after the benches came to feed
-vcm through 50 ohm: the crossings of both sections, the oxide corner and the
-model runs at commit 62df544, and the rest at 9686201. Between the two, only
-the solver option of the decks that step the code changed (the ac, mismatch,
-X-loop and model block decks, none of which the runs at 9686201 use) and a
-comment in the fixture; the later commits change no circuit or bench. ``runs/outside_ci.toml`` simulates both conveyors as the
+vcm through 50 ohm: the crossings of both sections and the oxide corner at
+commit 62df544, the model runs (model codes and histogram) at ef2ef3b, and the
+rest at 9686201. From 9686201 to 62df544 only the solver option of the decks
+that step the code changed (the ac, mismatch, X-loop and model block decks,
+none of which the runs at 9686201 use) and a comment in the fixture, and
+ef2ef3b changed only the model and its passives block. The later commits change
+no circuit, bench or model. ``runs/outside_ci.toml`` simulates both conveyors as the
 drawn conveyor's extracted netlist, with the bias cell, the R0 bank and the
 passives from their schematics, at the five corners of the locked limits.
 ``runs/bias_lines.toml`` simulates the bias cell alone, ``runs/wake_char.toml``
@@ -221,7 +223,7 @@ at code 15 by contributor beside the transistors' ``.noise`` figure
 
 .. include:: tables/model_noise.rst
 
-The model agrees with the transistors within MODEL_MAX% at code 15 at every corner.
+The model agrees with the transistors within 0.6% at code 15 at every corner.
 Conveyor 1's Z+ noise, which acts as a series voltage in the inductor, is the
 largest contributor at every corner.
 
@@ -241,9 +243,9 @@ sign-off figure.
 
 .. include:: tables/histogram.rst
 
-At ss_cold the nominal code ratio is 3.19%, and the banks' mismatch adds a
-spread of 0.50%: 99.98% of the draws stay within the 5% row and the worst
-reads 5.04%. At ss_cold_rclow 100% stay within 5%. The CI mismatch row, 40
+At ss_cold the nominal code ratio is 3.28%, and the banks' mismatch adds a
+spread of 0.50%: 99.95% of the draws stay within the 5% row and the worst
+reads 5.13%. At ss_cold_rclow 100% stay within 5%. The CI mismatch row, 40
 samples with every device drawn, reads 1.7 to 4.3% at ss_cold and 0.3 to 2.6%
 at ss_cold_rclow (``make test`` at commit 9686201).
 
