@@ -500,8 +500,8 @@ mismatch at ss_cold and ss_cold_rclow (``make model-histogram`` at commit
 9686201). All 23 converge with the Sparse solver (each deck rerun without the
 option), so the decks keep Sparse. The noise deck sets Sparse itself, since KLU
 gives wrong ``.noise`` results. ``.ci/run`` took 798 s on 8 cores at commit
-9686201 with KLU set, and 748 s at ab5528a with Sparse, so the mismatch sample's
-2 s did not carry over to the whole run. Against
+9686201 with KLU set, and 748 s at ab5528a and 896 s at 4d8866a with Sparse, so
+the solver's share is within the spread between runs. Against
 ``make test`` at commit 9d224db, the results table at ef2ef3b moved in the
 high-pass X-loop margin alone, from 60.684 to 60.674 degrees at ss_cold, within
 the operating point's tolerance, besides the low-pass model row, which the

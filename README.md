@@ -181,9 +181,9 @@ make test
 
 `make setup` installs the Python packages (numpy, scipy, pytest, matplotlib). `make test` runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, and prints the pending
-list. `.ci/run` does the same from a clean clone with an empty HOME, and took 748 s (12.5
-minutes, of which `make test` 744 s) on 8 cores at commit ab5528a, within the 30 minutes aimed
-at (doc/design_notes.rst, CI took 39 minutes).
+list. `.ci/run` does the same from a clean clone with an empty HOME, and took 748 s at commit
+ab5528a and 896 s at 4d8866a (which differs only in docs) on 8 cores, within the 30 minutes
+aimed at (doc/design_notes.rst, CI took 39 minutes).
 
 Other targets:
 
