@@ -8,7 +8,7 @@ from model import ladder
 from model.ladder import C2, HALF_POWER, gain, transconductance, z_admittance
 
 IN, OUT = ladder.N1, ladder.N2
-VCM = 3
+VCM = ladder.VCM
 SWEEP_HIGH_HZ = 30e6
 PASSBAND_HZ_PER_CODE = 500e3
 # two low-pass R0 banks side by side
@@ -107,22 +107,14 @@ def admittance(params, code, s, phase=True):
     y = np.zeros((s.size, 4, 4), dtype=complex)
 
     # passives
-    series = s * passives["cs_f"]
-    y[:, IN, IN] += series
-    y[:, OUT, OUT] += series
-    y[:, IN, OUT] -= series
-    y[:, OUT, IN] -= series
+    ladder.stamp_branch(y, IN, OUT, s * passives["cs_f"])
     y[:, OUT, OUT] += s * passives["cload_f"]
     y[:, C2, C2] += ladder.c2_branch(passives, s)
     for node, key in zip((IN, OUT, C2), NODE_CAPACITANCE):
         y[:, node, node] += s * passives.get(key, 0.0)
 
     # R0 pair from out to vcm
-    g0 = R0_BANKS * code / passives["r0_unit_ohm"]
-    y[:, OUT, OUT] += g0
-    y[:, VCM, VCM] += g0
-    y[:, OUT, VCM] -= g0
-    y[:, VCM, OUT] -= g0
+    ladder.stamp_branch(y, OUT, VCM, R0_BANKS * code / passives["r0_unit_ohm"])
 
     # conveyors, Z+ of conveyor 1 into c2 and of conveyor 2 into out
     for conveyor, resistor, output in (("conveyor1", "r1_ohm", C2), ("conveyor2", "r3_ohm", OUT)):
@@ -136,9 +128,7 @@ def admittance(params, code, s, phase=True):
             y[:, node, node] += s * tree.get(f"c_{pin}_f", 0.0)
         y[:, output, output] += z_admittance(tree, "zp", code, s)
 
-    # vcm source loop
-    y[:, VCM, :] *= passives["rvcm_ohm"]
-    y[:, VCM, VCM] += 1
+    ladder.close_vcm_loop(y, passives["rvcm_ohm"])
     return y
 
 

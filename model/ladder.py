@@ -250,6 +250,20 @@ def conveyor2_pins(params):
 
 # nodal equations
 
+def stamp_branch(y, a, b, g):
+    """A two-terminal admittance g (one value per frequency, or one for all) between nodes a and b."""
+    y[:, a, a] += g
+    y[:, b, b] += g
+    y[:, a, b] -= g
+    y[:, b, a] -= g
+
+
+def close_vcm_loop(y, rvcm_ohm):
+    """Turns the vcm row into the fixture's source loop, V_vcm + Rvcm (currents leaving vcm) = 0."""
+    y[:, VCM, :] *= rvcm_ohm
+    y[:, VCM, VCM] += 1
+
+
 def ladder_admittance(params, code, s, phase=True):
     """Currents leaving n1, n2, c2 and vcm through everything but the source, per volt at each node.
 
@@ -287,11 +301,7 @@ def ladder_admittance(params, code, s, phase=True):
 
     # passives, with the R0 bank from n2 to vcm
     y[:, N2, N2] += s * (passives["c0_f"] + passives["cload_f"])
-    g0 = code / passives["r0_unit_ohm"]
-    y[:, N2, N2] += g0
-    y[:, VCM, VCM] += g0
-    y[:, N2, VCM] -= g0
-    y[:, VCM, N2] -= g0
+    stamp_branch(y, N2, VCM, code / passives["r0_unit_ohm"])
     y[:, C2, C2] += c2_branch(passives, s)
     for node, key in zip((N1, N2, C2), NODE_CAPACITANCE):
         y[:, node, node] += s * passives.get(key, 0.0)
@@ -323,9 +333,7 @@ def ladder_admittance(params, code, s, phase=True):
     y[:, VCM, C2] -= g_x2 * beta21
     y[:, VCM, VCM] += g_x2 * beta22
 
-    # vcm source loop
-    y[:, VCM, :] *= passives.get("rvcm_ohm", 0.0)
-    y[:, VCM, VCM] += 1
+    close_vcm_loop(y, passives.get("rvcm_ohm", 0.0))
     return y
 
 
