@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-png signoff pending results outside-ci crossings model-codes model-histogram bias-lines wake-char datasheet-plots record-tables clean
+.PHONY: setup sim test pytest layout layout-png pin-table signoff pending results outside-ci crossings model-codes model-histogram bias-lines wake-char datasheet-plots record-tables clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -21,16 +21,22 @@ sim: layout
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the drawn conveyor, build/layout/dvcc.gds, with Magic's output in build/layout/magic.log
+# every drawn cell into build/layout, leaves before the cells that place them, each with its
+# Magic log beside it; Magic exits 0 after a Tcl error, so each script exits 1 itself
+LEAVES := dvcc x_resistor gate_line_cap bias r0_bank shunt_c0 integrator
+SECTIONS := nippy_tune_core nippy_tune
 layout:
 	@mkdir -p build/layout
-	@$(MAGIC) layout/dvcc.tcl < /dev/null > build/layout/magic.log 2>&1 || \
-	  { tail -n 20 build/layout/magic.log; echo "make layout: Magic failed, its log is build/layout/magic.log"; exit 1; }
-	@echo "build/layout/dvcc.gds drawn, Magic's log in build/layout/magic.log"
+	@for cell in $(LEAVES) $(SECTIONS); do \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || \
+	    { tail -n 20 build/layout/$$cell.log; echo "make layout: layout/$$cell.tcl failed, its log is build/layout/$$cell.log"; exit 1; }; \
+	done
+	@echo "build/layout: $(LEAVES) $(SECTIONS) drawn, nippy_tune.lef written"
 
-# doc/dvcc_layout.png, from the GDS
+# doc/dvcc_layout.png and doc/nippy_tune_layout.png, from the GDS
 layout-png: layout
-	klayout -zz -r layout/dvcc_png.py
+	klayout -zz -rd cell=dvcc -rd width=800 -rd height=350 -r layout/layout_png.py
+	klayout -zz -rd cell=nippy_tune -rd width=600 -rd height=600 -r layout/layout_png.py
 
 signoff: layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
@@ -40,6 +46,10 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# doc/tables/nippy_tune_pins.rst, the macro's pin places from its LEF
+pin-table: layout
+	$(PYTHON) doc/lef_pins.py $$(git rev-parse --short HEAD) build/layout/nippy_tune.lef doc/tables/nippy_tune_pins.rst
 
 # README's results and doc/tables/results_table.rst, from the tables that the signoff step left
 results:
@@ -149,9 +159,10 @@ OXIDE = $(PYTHON) runs/oxide_corner.py
 oxide-corner: $(foreach deck,$(OXIDE_DECKS),$(foreach run,$(OXIDE_CORNERS) combined,oxide-corner-$(deck).$(run)))
 	$(OXIDE) table $(OXIDE_DECKS:%=benches/%.spice)
 
-# both conveyors are the drawn conveyor's extracted netlist, as in CI
-build/oxide/extracted/dvcc.spice: layout
-	$(SIGNOFF) extract signoff/dvcc.toml dvcc --out build/oxide/extract --to build/oxide/extracted
+# every drawn cell that the sections' configurations list, extracted as in CI
+OXIDE_CELLS := nippy_tune_core dvcc bias r0_bank shunt_c0 integrator x_resistor gate_line_cap
+build/oxide/extracted/nippy_tune_core.spice: layout
+	$(SIGNOFF) extract signoff/nippy_tune.toml $(OXIDE_CELLS) --out build/oxide/extract --to build/oxide/extracted
 
 # DECK.combined: signoff's run at tt, which exits 1 where a row is missed, so its status is printed
 oxide-corner-%.combined: layout
@@ -159,7 +170,7 @@ oxide-corner-%.combined: layout
 	$(SIGNOFF) sim $$args --corner tt --out $$out > $$out.log; echo "$* tt on the combined models: exit $$?"
 
 # DECK.CORNER: one run on the discrete models, which stops on any error
-oxide-corner-%: build/oxide/extracted/dvcc.spice
+oxide-corner-%: build/oxide/extracted/nippy_tune_core.spice
 	$(OXIDE) run benches/$(basename $*).spice $(subst .,,$(suffix $*)) build/oxide/$(basename $*)_$(subst .,,$(suffix $*))
 
 # the model's f0 and Q for every code at the five corners, doc/tables/model_codes.rst and model_noise.rst

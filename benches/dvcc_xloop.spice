@@ -3,10 +3,9 @@ X-loop stability of one conveyor, loaded as conveyor 2 in the filter, codes 1 an
 * solver: straight to gmin stepping, since plain Newton iteration from the initial guess never
 * converges here; this only shortens the run
 .option noopiter
-.include $ROOT/cells/bias.spice
-.include $ROOT/cells/r0_bank.spice
-* for the ladder's passives; the conveyor itself is the listed cell
+* bias, R0 bank and the ladder's passives from their schematics; the conveyor itself is the listed cell
 .include $ROOT/cells/nippy_tune.spice
+.include $ROOT/benches/wire_estimates.spice
 .param code = 1
 .include $ROOT/benches/fixture.spice
 
@@ -21,6 +20,7 @@ Rvcm vcm_source vcm 50
 * each copy has its own 10 uA from the tile's mirror
 XIB ibias vdd tile_ibias
 XBIAS ibias pd vcm n2 vcm vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
+XBW vbtail gp 0 bias_wires
 
 * y1 = c2 and y2 = vcm, held at vcm; X resistor and gate-line capacitor as in the filter
 XC y1 vcm x xs gn n2 n1 vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd 0 dvcc
@@ -34,6 +34,7 @@ Rs src n1 100
 XC0 n2 0 shunt_c0
 Cl n2 0 2p
 XR0 n2 vcm code0 code1 code2 code3 vdd 0 r0_bank
+XRW n2 0 r0_bank_wires
 
 * probes
 Vi xs x dc 0 ac {vac}

@@ -1,6 +1,8 @@
 Conveyor output noise for the model, code 15, Z currents into vcm
 
 .param code = 15
+* a run of this deck on its own keeps the estimate from before the section was drawn
+.param x_wire = 10f
 .include $ROOT/cells/nippy_tune.spice
 .include $ROOT/benches/fixture.spice
 .option num_threads=1
@@ -11,8 +13,8 @@ XBIAS ibias pd vcm vcm vcm vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
 XC y1 vcm x x gn zp zn vcm code0 code1 code2 code3 code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd 0 dvcc
 XCC gn 0 gate_line_cap
 XR x vcm 0 x_resistor
-* the filter's wire estimate on x
-Cwx x 0 10f
+* the X node's wiring, which the model bench sets from the section's extraction
+Cwx x 0 {x_wire}
 
 * Y1 at vcm through the analysis's input source
 Vy y1 vcm dc 0 ac 1

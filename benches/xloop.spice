@@ -23,11 +23,8 @@ Cl out 0 2p
 * each copy has its own 10 uA from the tile's mirror
 XIB ibias vdd tile_ibias
 
-* filter, as nippy_tune, with the X sense lines brought out
-XBIAS ibias pd vcm out c2 vbtail gp vbq vbcn vbcp holdb pdb vdd 0 bias
-XL in out c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd 0 dpfic
-XR0 out vcm code0 code1 code2 code3 vdd 0 r0_bank
-XC0 out 0 shunt_c0
+* the drawn core, whose X links are left open at its ports
+XCORE vdd 0 in out vcm ibias pd code0 code1 code2 code3 x1 x1s x2 x2s nippy_tune_core
 
 * probes
 Vi1 x1s x1 dc 0 ac {vac1}

@@ -81,8 +81,4 @@ XMO5 vbcp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * park switches, lvt because the channel sits at vcm
 XMQ1 out pdb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQ2 c2 pdb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire estimates
-Cwr vbtail vss 50f
-Cwp gp vss 50f
 .ends bias

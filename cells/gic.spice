@@ -1,5 +1,7 @@
 * grounded inductor L = 4 R1 R3 C2 / N^2 from out to vcm
-.include dpfic.spice
+.include dvcc.spice
+.include x_resistor.spice
+.include gate_line_cap.spice
 .subckt gic out c2 x1 x1s x2 x2s vcm code0 code1 code2 code3 vbtail gp vbq vbcn vbcp holdb pd pdb vdd vss
 
 * conveyor 1 turns vcm - out into a current into C2

@@ -28,14 +28,13 @@ XU11 out vcm cb3 vdd vss r0_unit
 XU12 out vcm cb3 vdd vss r0_unit
 XU13 out vcm cb3 vdd vss r0_unit
 XU14 out vcm cb3 vdd vss r0_unit
-
-Cwo out vss 60f
 .ends r0_bank
 
 * one unit and its switch
 .subckt r0_unit out vcm gate vdd vss
 * 55.2 kOhm: Q = R0 N / (2 R) is 4% above 0.707, since the conveyors and the source lower it
-XR out mid vss sky130_fd_pr__res_high_po w=1 l=167.4
+* drawn as one snake of three 55.565 um segments, and l is the length that extraction reports
+XR out mid vss sky130_fd_pr__res_high_po w=1 l=167.395
 * lvt 10/0.35: about 2% of a unit
 XMS mid gate vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends r0_unit

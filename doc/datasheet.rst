@@ -6,7 +6,7 @@ nippy-tune is a hard macro for SKY130 with two second-order filter sections
 for the filter tiles of a field-programmable analog array: a Butterworth
 low-pass section (``nippy_tune``) and its matching high-pass section
 (``nippy_tune_hp``), with the same pins. Under a 4-bit code the cutoff steps
-from about 98 kHz at code 1 to 1.45 MHz (low-pass) or 1.49 MHz (high-pass) at
+from about 97 kHz at code 1 to 1.44 MHz (low-pass) or 1.49 MHz (high-pass) at
 code 15 at tt, in steps of one code's cutoff. Nothing is trimmed.
 
 Both sections synthesize their inductor from two differential voltage current
@@ -26,13 +26,17 @@ doc/design_notes.rst.
 
 Every figure below is untrimmed, with a 100 ohm source, a 2 pF load, the input
 biased at vcm and vcm fed through 50 ohm, and says where it comes from: the
-model, or the transistors with every conveyor as the drawn conveyor's extracted
-netlist (capacitance only) and the bias cell, the R0 banks and the passives from
-their schematics. The specification table comes from ``make test`` at commit
-ef2ef3b and the code tables from ``make test`` at commit 9d224db, which gave the
-same code figures. The other tables and plots come from the runs
-kept outside CI, made with the make target named beside each, and Runs outside
-CI (doc/outside_ci.rst) describes each run with its commit. The five corners are:
+model, or the transistors. The specification table comes from ``make test`` at
+RESULTS_RUN, where every low-pass row runs on the flat extraction of the drawn
+section (capacitance only) and every high-pass row on the extracted conveyor,
+bias cell and R0 banks with the section's own passives from their schematics.
+The code tables come from ``make test`` at commit 9d224db, and the other tables
+and plots from the runs kept outside CI, made with the make target named beside
+each. Those runs date from before the low-pass section was drawn whole, when
+every conveyor was the drawn conveyor's extracted netlist and the bias cell,
+the R0 banks and the passives came from their schematics with wire estimates.
+Runs outside CI (doc/outside_ci.rst) describes each run with its commit.
+The five corners are:
 
 .. list-table::
    :header-rows: 1
@@ -308,10 +312,9 @@ Specification
 Every row of the specification, from ``make test`` (``signoff run`` of
 ``signoff/nippy_tune.toml`` and ``signoff/nippy_tune_hp.toml``). Each worst
 figure is over the five corners, and the mismatch rows run 40 fixed-seed
-samples at ss_cold and at ss_cold_rclow. Source "extracted conveyor" means
-transistors, with the conveyors as the drawn conveyor's extracted netlist and
-the rest from schematics. The last three rows of each section are the
-project's own common-mode window rows.
+samples at ss_cold and at ss_cold_rclow. Source "extracted section" means
+transistors on the flat extraction of the drawn low-pass section. The last
+three rows of each section are the project's own common-mode window rows.
 
 .. include:: tables/results_table.rst
 
@@ -320,7 +323,9 @@ misses the noise stretch row (60 uVrms). The drawn conveyor's own
 configuration, ``signoff run signoff/dvcc.toml``, checks zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match and an X-loop phase
 margin of at least 55 degrees for one conveyor loaded as in the low-pass
-filter.
+filter. The low-pass macro's own configuration, ``signoff run
+signoff/nippy_tune_macro.toml``, checks the same for the whole top, with its
+LEF, and holds the code ratio on the top's extraction at the five corners.
 
 Common-mode window
 ==================
@@ -553,10 +558,23 @@ with the passives high) to 129.3 kHz (ff at -40 C with the passives low).
 Area and layout
 ===============
 
-The drawn conveyor (``make layout``, build/layout/dvcc.gds) measures 18,956
-um2 in signoff's report of ``make test`` at commit 9d224db
-(``figures: dvcc.area_um2``). Each section holds two conveyors. The bias cell,
-the R0 banks, C0, C2, Cs and the X resistors are not drawn yet, so neither
-section's area is known. The plot is ``make layout-png`` of that GDS:
+The low-pass section is drawn whole as the macro ``nippy_tune``, which
+measures 273.0 x 276.2 um, 75,399 um2 (``figures: nippy_tune.area_um2`` of
+AREA_RUN). Its pins are on metal at the edges: the code and pd pins on metal5
+at the top edge, in, out, vcm and ibias on metal4 at the bottom edge, and vdd
+and vss as metal3 straps along the top and bottom edges. The places come from
+the LEF abstract that ``make layout`` writes (build/layout/nippy_tune.lef):
 
-.. image:: dvcc_layout.png
+.. include:: tables/nippy_tune_pins.rst
+
+The plot is ``make layout-png`` of the top's GDS. The two conveyors fill the
+left of the upper and lower thirds, each with its class-AB MIM on the right
+and a gate-line MIM beside it, and C2 and C0 lie under those MIMs. The channel
+between them holds the R0 bank on the left and the bias cell under its three
+MIMs on the right.
+
+.. image:: nippy_tune_layout.png
+
+The high-pass section is not drawn whole yet. It uses the same drawn conveyor
+(18,956 um2, ``figures: dvcc.area_um2`` of the same run), bias cell and R0
+bank, and its area is not known.

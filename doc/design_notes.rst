@@ -6,7 +6,9 @@ nippy-tune has two second-order sections with the same pins, the low-pass
 ``nippy_tune`` and the high-pass ``nippy_tune_hp``. Each synthesizes its
 inductor from two differential voltage current conveyors around grounded
 resistors and a capacitor, and both use the leaf cells bias, dvcc and r0_bank.
-The conveyor is drawn, and the rest is simulated from its schematic.
+The low-pass section is drawn whole, and every one of its rows runs on the
+extraction of its core. The high-pass section simulates the drawn conveyor, bias
+cell and R0 bank, and its own passives from their schematics.
 
 Low-pass section
 ================
@@ -91,7 +93,7 @@ because the conveyors and the source lower it. Each unit's switch is an lvt PMOS
 10/0.35 at the vcm end, about 2% of the unit, since an NMOS gate would have only
 0.62 V above vcm at 1.62 V.
 
-C0 (ten 66.7/4 fingers) and C2 (twenty 73.4/4) are nfet_01v8 gates in inversion
+C0 (667 um of 4 um gate) and C2 (1468 um) are nfet_01v8 gates in inversion
 at vcm. In the combined models that signoff loads they move 0.6% over the
 corners where a MIM moves 13%, so res_high_po alone spreads the code-1 cutoff,
 from 82.0 kHz at ff_hot to 120.4 kHz at ss_cold_rclow (``make test`` at commit
@@ -101,8 +103,50 @@ finger's channel below 0.2 degrees of phase at 2 MHz, by hand.
 
 rc, a res_high_po strip of 2/0.65 in series with C2, leads by the conveyors' net
 lag plus the source's term, which both scale with the code. It is centred
-between ss_cold and ss_hot, and the code ratio is at worst 3.34% at ss_cold
-(``make test`` at commit 9686201).
+between ss_cold and ss_hot, and on the drawn section the code ratio reads
+-3.18% at ss_cold and +3.62% at ss_hot (``signoff sim`` of the ac bench, RESULT_NOTE).
+
+Layout
+------
+
+Each block is a short Magic script in layout/ that places the kit's device
+generators and wires them by explicit segments, with the shared procedures in
+layout/draw.tcl. ``make layout`` draws the leaves (dvcc, x_resistor,
+gate_line_cap, bias, r0_bank, shunt_c0, integrator), then the core
+``nippy_tune_core`` and the top ``nippy_tune`` with its LEF abstract, and stops
+with the script's name if one of them fails.
+
+The core stacks the two conveyors, conveyor 1 upside down under conveyor 2, so
+that both face one channel with their input, bias and Z- pins. The channel holds
+a strip of 19 metal3 tracks, one for each net that crosses it, and above it a
+row with the R0 bank on the left and the bias cell on the right. A conveyor's
+pin drops on metal4 from its own via to its track, and the code lines and pd come
+down on metal5 from the top edge through conveyor 2, the row and the strip into
+conveyor 1. The ladder's tracks (out, in, c2) sit between quiet ones (vcm, vdd,
+vbcn, vbcp), so that no two of them run side by side. The supply spines of the
+conveyors are joined across the channel and run to a vss strap along the bottom
+edge and a vdd strap along the top.
+
+The drawn conveyor leaves the ground under its 80 x 80 um class-AB MIM free of
+devices, so C2 sits under conveyor 1's MIM, next to its Z+ output, and C0 under
+conveyor 2's. Their gates carry the ladder's signals while the MIM's bottom
+plate is the conveyor's gate line gn, so each cell keeps its gate on metal1 and
+covers the array with a vss metal2 sheet (Gate capacitors under the MIMs fed the
+gate lines). The bias cell likewise stacks its three 50 x 50 um MIMs over its
+own devices. Each gate-line MIM sits beside its conveyor's right edge, where the
+class-AB MIM brings gn up to metal4.
+
+The X node leaves each conveyor on metal4 to the left edge, where the X resistor
+stands beside the conveyor, and the X port lies 1 um from the sense port xs, so
+the top's link is a via and a short piece of metal4. The X nodes carry 13.7 fF of
+wiring beyond the conveyor's own and the X resistor's (model bench at tt), against
+the 10 fF estimate that the schematics carried, and the X-loop benches open both
+loops at the core's ports.
+
+The top is the core with the two links and its pins labelled on the core's own
+shapes at the edges: code0 to code3 and pd on metal5 at the top edge, in, out,
+vcm and ibias on metal4 at the bottom edge, and vdd and vss as the two straps.
+The macro measures AREA_NOTE.
 
 High-pass section
 =================
@@ -506,3 +550,68 @@ the solver's share is within the spread between runs. Against
 high-pass X-loop margin alone, from 60.684 to 60.674 degrees at ss_cold, within
 the operating point's tolerance, besides the low-pass model row, which the
 model's vcm node changed (Low-pass model read 0.8% high once vcm had 50 ohm).
+
+Gate capacitors under the MIMs fed the gate lines
+-------------------------------------------------
+
+The first drawing of C0 and C2 tied each cell's rows of gate fingers together
+with metal2 risers over every finger, right under the conveyor's MIM, whose
+bottom plate is that conveyor's gate line gn. In the core's extraction c2b
+coupled 269 fF into gn1 and out 106 fF into gn2, which feeds the ladder's state
+and output back into the X loops at every code. It read as a lead: the code
+ratio fell by about 0.7% at every corner, to -4.03% at ss_cold, and the model,
+which treats the wiring as loads to ground, read 1.58% high at code 15 at tt
+(``signoff sim`` of the ac and model benches). Before the coupling was found, rc
+was narrowed to 2.3/0.65 (268 ohm) to centre the ratio again, which gave -3.21%
+at ss_cold and +3.00% at ss_hot. The cells now keep their gates on metal1,
+joined by metal1 trunks at the row ends, under a vss metal2 sheet over the whole
+array. The coupling is 2 to 3 fF (a wrapper cell with a metal3 plate over each
+leaf, extracted), the code ratio came back to within 0.2% of the schematic's at
+every corner, so rc is 2/0.65 again, and the model agrees within 0.03% at tt.
+The sheet adds about 115 fF (C2) and 65 fF (C0) from gn to vss, which the
+gate lines' 1.25 pF MIMs dwarf. The sheet fills about 99% of each cell's metal2,
+which the kit's density rule m2.pd.1d would refuse in a finished tile. The
+project runs no density check, since the macro is not a finished tile.
+
+Via4 drawn at its cut size left metal5 open
+-------------------------------------------
+
+The first core drew each via4 as a 0.8 um square, the size of the cut. Magic's
+via4 is the area that metal4 overlaps, and it places a 0.8 um cut only in an area
+of 1.18 um, so the GDS held no via4 at all and LVS found the code lines, pd and
+the Z+ risers open. ``via4`` in layout/draw.tcl now paints 1.18 um.
+
+LEF pins stopped at the first contact
+-------------------------------------
+
+With point labels on the supply straps, ``lef write -hide`` gave vdd and vss as
+the few um of strap between the label and the first via2, and put the rest of
+each strap in OBS. The top now labels each strap over its whole length, so the
+LEF pins are the straps.
+
+Kit models stop at w = 100 um
+-----------------------------
+
+A gate capacitor written as one device of its total width (491 um a row) has no
+model bin, and ngspice stops with "could not find a valid modelname". The C0 and
+C2 schematics give each row's finger width with m set to its finger count. m is
+on the kit's nfet, never on a subcircuit of the project.
+
+X-loop margin rose on the drawn section
+---------------------------------------
+
+Of the rows that the drawn section moved against ``make test`` at commit
+7565323, where everything but the conveyors came from schematics with wire
+estimates, the X-loop margin moved most: 59.2 to 62.1 degrees at ss_cold, which
+takes the margin in hand from 4.2 to 7.1 degrees. The gate lines gn carry more
+than the schematics gave them, 0.51 pF of wiring on conveyor 1's and 0.22 pF on
+conveyor 2's beyond the conveyor's own and the gate-line MIM's (model bench at
+tt, from the core's extraction), most of it the vss sheets over C2 and C0 under
+the conveyors' MIMs. With 1.25 pF of MIM and the output pair's gates already on
+each line, that lowers each loop's unity gain at code 15 at ss_cold from 35.2 to
+32.5 MHz (conveyor 1) and from 36.0 to 35.1 MHz (conveyor 2), and the margin
+rises as the dominant pole moves down. The X nodes carry 13.7 fF of wiring
+against the 10 fF estimate, which at the review's 0.27 degrees a fF costs about
+1 degree of that. The slower loops
+lag a little more at the cutoff, so the code ratio moved toward positive: -3.34%
+to -3.18% at ss_cold and up to +3.62% at ss_hot, now the worst corner.

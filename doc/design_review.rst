@@ -11,7 +11,9 @@ test or run that covers it. The runs made
 outside CI are in Runs outside CI. Measured figures in the table are from
 those runs and from signoff run on the schematic, as the README gives them.
 A third review read the plan's revision for the high-pass section, the
-capacitors and the whole macro by hand calculation, and found H1 to H5.
+capacitors and the whole macro by hand calculation, and found H1 to H5. A
+fourth review read the plan for drawing each section whole, with the landed
+cells, benches and layout script, by hand calculation, and found M1 to M5.
 
 .. list-table::
    :header-rows: 1
@@ -199,11 +201,14 @@ capacitors and the whole macro by hand calculation, and found H1 to H5.
      - A top cell listed as the only leaf would hide the drawn conveyor from
        the X-loop bench, the model's block runs and the sign fault.
      - serious
-     - Both models configurations list the drawn leaves (bias, dvcc with its
-       layout, r0_bank) and never a parent. The macro is not drawn whole yet,
-       which the pending list carries.
-     - both configurations as they stand; the macro-layout row of the
-       pending list.
+     - Both models configurations listed the drawn leaves and never a parent
+       with its schematic. Since the low-pass section was drawn whole its
+       configuration lists the core with its layout beside the leaves (M1), and
+       the sign fault patches the core's script and schematic alike. The
+       high-pass section still lists the leaves alone, and drawing it whole is
+       on the pending list.
+     - both configurations as they stand; the swapped-Z fault; the
+       macro-layout row of the pending list.
    * - H3
      - rc does not carry over: in the high-pass ladder it acts as a
        conductance N^2 rc / (4 R1 R3) beside R0, and the source's share of the
@@ -228,3 +233,53 @@ capacitors and the whole macro by hand calculation, and found H1 to H5.
        datasheet states 50 ohm as the most the tile's vcm source may have.
        Both models carry vcm as a node with that resistance.
      - every row of both configurations; the model rows.
+   * - M1
+     - The drawn conveyor's x is an inner metal3 line and its xs pin sits on
+       the left edge, so the top's link between them is about 100 um of wire on
+       the X loop, where each fF costs about 0.27 degrees of the 4.2 in hand at
+       ss_cold. Benches that kept the leaves with a typed-in load would miss it.
+     - serious
+     - Each section is drawn as a core (``nippy_tune_core``) with x1, x1s, x2
+       and x2s as adjacent ports on its left edge and each X resistor beside
+       them, and a top (``nippy_tune``) that adds two short links. The low-pass
+       configuration lists the core with its layout, and the X-loop bench opens
+       both loops at the core's ports. The X nodes carry 13.7 fF of the core's
+       own wiring (model bench at tt).
+     - x_loop_pm at five corners on the core's extraction; the model bench's
+       wiring figures.
+   * - M2
+     - Once the estimates leave the cells, runs that build the section from
+       schematics would simulate n1, n2, c2 and x bare.
+     - minor
+     - The runs outside CI move onto the core's extraction (runs/*.toml), and
+       the one CI bench that still builds a conveyor's surroundings from
+       schematics, the drawn conveyor's own X-loop bench, takes the old
+       estimates from benches/wire_estimates.spice. The high-pass section's
+       own cells keep their estimates until that section is drawn.
+     - dvcc configuration's x_loop_pm; the runs' configurations.
+   * - M3
+     - The model bench built its filter from the schematics with their
+       includes stripped and held the 50 fF and 10 fF estimates as constants,
+       so its agreement row compared the model with a hybrid.
+     - minor
+     - The model bench lists the core and every leaf with its layout, and
+       reads the wiring on n1, n2, c2 and the X nodes from the core's
+       extraction, less what the leaves' own extractions hold, which the block
+       runs measure already.
+     - model_f0_code15 row; the model bench's known-answer tests.
+   * - M4
+     - The area budget left out the bias cell's three 50 x 50 um MIMs and the
+       gate-line MIMs and X resistors.
+     - minor
+     - The budget was restated (about 0.079 mm2 before stacking). The bias cell
+       stacks its MIMs over its own devices, and C0 and C2 sit under the
+       conveyors' MIMs, which leave the ground below them free of devices.
+     - nippy_tune.area_um2 of the macro configuration (75,399 um2).
+   * - M5
+     - The conveyor's script deleted every .mag in build/layout, so a leaf
+       drawn before it would be read back as an empty cell.
+     - minor
+     - Each script deletes only its own .mag and .gds (start_cell in
+       layout/draw.tcl), and ``make layout`` draws the leaves before the core
+       and the top, stopping with the script's name on a Tcl error.
+     - ``make layout`` in every CI run and in each layout fault's rebuild.

@@ -11,14 +11,22 @@ rest at 9686201. From 9686201 to 62df544 only the solver option of the decks
 that step the code changed (the ac, mismatch, X-loop and model block decks,
 none of which the runs at 9686201 use) and a comment in the fixture, and
 ef2ef3b changed only the model and its passives block. The later commits change
-no circuit, bench or model. ``runs/outside_ci.toml`` simulates both conveyors as the
+no circuit, bench or model. At those commits ``runs/outside_ci.toml`` simulated both conveyors as the
 drawn conveyor's extracted netlist, with the bias cell, the R0 bank and the
-passives from their schematics, at the five corners of the locked limits.
-``runs/bias_lines.toml`` simulates the bias cell alone, ``runs/wake_char.toml``
-the whole filter as in CI, and ``runs/crossings.toml`` and the X-current run
-use the schematic conveyor: the crossings because they check the design away
-from the drawn netlist, and the X-current run because it probes the output
-pair's devices by name. The datasheet summarizes these results for an
+passives from their schematics with wire estimates, at the five corners of the
+locked limits. ``runs/bias_lines.toml`` simulated the bias cell alone,
+``runs/wake_char.toml`` the whole filter as in CI, and ``runs/crossings.toml``
+and the X-current run used the schematic conveyor: the crossings because they
+checked the design away from the drawn netlist, and the X-current run because
+it probes the output pair's devices by name. Since the low-pass section was
+drawn whole, every one of these configurations lists the drawn cells with their
+layouts, so a rerun simulates the core's extraction (the high-pass ones the
+drawn conveyor, bias cell and R0 bank), and the crossings no longer use the
+schematic conveyor. The X-current run, which still passes ``--schematic``, would
+now simulate the schematics without wire estimates. None of the runs below has
+been rerun on the drawn section yet, so every table here is from the commit it
+names.
+The datasheet summarizes these results for an
 integrator.
 
 Bias lines

@@ -1,126 +1,10 @@
 # dvcc: one differential voltage current conveyor, drawn from the kit's device generators
 
-if {[catch {
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# drawing helpers, all in um
-proc grid {v} { expr {round($v * 200) / 200.0} }
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-proc pad {layer x y w h} { rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}] }
-proc hwire {layer y x1 x2 {w 0.4}} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
-proc vwire {layer x y1 y2 {w 0.26}} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+run_script dvcc {
 
-# A via1 on a device column takes a tall metal1 pad, on a gate bar or a rail a wide one.
-proc via1 {x y {wide 0}} {
-    if {$wide} { pad m1 $x $y 0.32 0.26 } else { pad m1 $x $y 0.26 0.32 }
-    pad m2 $x $y 0.26 0.32
-    pad via1 $x $y 0.26 0.26
-}
-proc via2 {x y} { pad m2 $x $y 0.32 0.40; pad m3 $x $y 0.40 0.40; pad via2 $x $y 0.28 0.28 }
-proc via3 {x y} { pad m3 $x $y 0.50 0.50; pad m4 $x $y 0.40 0.40; pad via3 $x $y 0.32 0.32 }
-proc rail {x y} { via1 $x $y 1 }
-proc ringtie {x y1 y2} { vwire m2 $x $y1 $y2 0.4; rail $x $y1; rail $x $y2 }
-proc stack {x y {top 2} {wide 1}} {
-    via1 $x $y $wide; via2 $x $y
-    if {$top > 2} { via3 $x $y }
-}
-proc pin {name layer x y index} {
-    pad $layer $x $y 0.3 0.3
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    label $name c $layer
-    port make $index
-}
-
-# devices: generate, centre on (x, y) and keep the shape for the terminal procs
-proc place {inst x y} {
-    select cell $inst
-    set bounds [box values]
-    move to [grid [expr {$x - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]] \
-        [grid [expr {$y - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]]
-    select clear
-}
-proc mos {inst model w l nf x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $inst w $w l $l nf $nf {*}$args
-    place $inst $x $y
-    set ::device($inst) [list $x $y $w $l $nf [string index $model 0]]
-    # a short gate's contact bar alone is under the metal1 minimum area
-    if {$l < 0.5} { foreach side {-1 1} { pad m1 $x [gate $inst $side] 0.5 0.23 } }
-}
-# The kit's generator puts source and drain columns l + 0.29 apart about the device's centre,
-# the gate contact bar w/2 + 0.275 (nfet) or w/2 + 0.32 (pfet) above or below it, ending
-# l/2 - 0.02 (at least 0.145) beyond the outer gates' centres, and the guard ring's rows
-# w/2 + 0.785 or w/2 + 0.83 out, its sides 0.57 beyond the outer columns. A placement that
-# puts a ring on a rail folds w/2 + 0.83 or w/2 + 0.785 into one number.
-proc col {inst k} {
-    lassign $::device($inst) x y w l nf
-    expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}
-}
-proc gate {inst side} {
-    lassign $::device($inst) x y w l nf type
-    expr {$y + $side * ($w / 2.0 + ($type eq "n" ? 0.275 : 0.32))}
-}
-proc ring {inst side} {
-    lassign $::device($inst) x y w l nf type
-    expr {$y + $side * ($w / 2.0 + ($type eq "n" ? 0.785 : 0.83))}
-}
-proc halfwidth {inst} {
-    lassign $::device($inst) x y w l nf
-    expr {$nf * ($l + 0.29) / 2.0 + 0.57}
-}
-proc gateends {inst} {
-    lassign $::device($inst) x y w l nf
-    set reach [expr {max($l / 2.0 - 0.02, 0.145)}]
-    list [expr {[col $inst 0] + 0.145 - $reach + $l / 2.0}] [expr {[col $inst $nf] - 0.145 + $reach - $l / 2.0}]
-}
-
-# terminals: column k to height y2 on metal2, a gate bar up or down to a track, a source to its ring
-proc drop {inst k y2 {end via2}} {
-    set x [col $inst $k]
-    set y [lindex $::device($inst) 1]
-    via1 $x $y
-    vwire m2 $x $y $y2
-    if {$end ne ""} { $end $x $y2 }
-}
-# dx moves the stub off the column line that passes the same gate bar
-proc stub {inst side dx y2} {
-    set x [expr {[lindex $::device($inst) 0] + $dx}]
-    set y [gate $inst $side]
-    via1 $x $y 1
-    vwire m2 $x $y $y2
-    via2 $x $y2
-}
-proc strap {inst k side} { drop $inst $k [ring $inst $side] rail }
-
-# A dummy is covered with metal1 out to the ring side that carries metal, so that
-# gate, source, drain and body all sit on that rail.
-proc dummy {inst side} {
-    lassign $::device($inst) x y
-    set half_x [expr {[halfwidth $inst] - 0.3}]
-    set far [expr {[ring $inst [expr {-$side}]] + $side * 0.3}]
-    rect m1 [expr {$x - $half_x}] $far [expr {$x + $half_x}] [ring $inst $side]
-}
-# metal1 line over the gate bars of a row
-proc gateline {first last side} {
-    set y [gate $first $side]
-    hwire m1 $y [lindex [gateends $first] 0] [lindex [gateends $last] 1] 0.23
-}
-# diode: bridge a drain column to the gate bar on its side
-proc diode {inst k side} {
-    set x [col $inst $k]
-    lassign $::device($inst) centre_x centre_y w
-    vwire m1 $x [expr {$centre_y + $side * $w / 2.0 - $side * 0.1}] [gate $inst $side] 0.23
-}
-
-file mkdir build/layout
-cd build/layout
-file delete {*}[glob -nocomplain *.mag dvcc.gds]
-load dvcc
-units microns
-box values 0 0 0 0
+start_cell dvcc
 
 # floorplan: the left spine's lines, the input stage's left edge, each array's first column and pitch
 array set spine {vss 0.4 vdd 1.2 vbcn 2.0 vbcp 2.8}
@@ -498,12 +382,5 @@ foreach {name layer x y} [list \
     pin $name $layer $x $y [incr k]
 }
 
-select top cell
-writeall force dvcc {*}[cellname list children dvcc]
-gds write dvcc
-
-} message]} {
-    puts stderr "dvcc.tcl: $::errorInfo"
-    exit 1
+finish_cell dvcc
 }
-exit 0

@@ -12,17 +12,29 @@ from pathlib import Path
 from model import ladder
 
 ROOT = Path(__file__).resolve().parents[1]
-PARENTS = ("cells/dpfic.spice", "cells/nippy_tune.spice")
+PARENTS = ("cells/nippy_tune.spice",)
 DECKS = ("model_conveyor", "model_passives", "model_noise", "model_filter")
+X_DECKS = ("model_conveyor", "model_noise")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
-# the bench's own source and load, the wire estimates on n1, n2 and c2 in cells/dpfic.spice, and
-# the source resistance of vcm in benches/fixture.spice
+# the bench's own source and load, and the source resistance of vcm in benches/fixture.spice
 SOURCE_OHM = 100.0
 LOAD_F = 2e-12
-WIRE_F = 50e-15
 VCM_OHM = 50.0
 F_REF_HZ = 1.5e6
+
+# The ladder's node loads are the drawn section's wiring: each net's capacitance in the core's
+# extraction, less what the leaves' own extractions hold on the ports that meet there, since the
+# block runs measure those already. Conveyor 1 is y1 on in and zp on c2, conveyor 2 is zn on
+# in, y1 on c2 and zp on out, and y2 of conveyor 1 is on out.
+SECTION = "nippy_tune_core"
+NODE_LEAVES = {
+    "c_n1_f": ("in", (("dvcc", "y1"), ("dvcc", "zn"))),
+    "c_n2_f": ("out", (("dvcc", "y2"), ("dvcc", "zp"), ("r0_bank", "out"), ("shunt_c0", "out"))),
+    "c_c2_f": ("c2", (("dvcc", "zp"), ("dvcc", "y1"), ("integrator", "c2"))),
+}
+X_NETS = (("x1", "x1s"), ("x2", "x2s"))
+X_LEAVES = (("dvcc", "x"), ("dvcc", "xs"), ("x_resistor", "x"))
 
 
 class BenchError(Exception):
@@ -50,14 +62,14 @@ def parents_without_includes(folder, names=PARENTS):
     return path
 
 
-def simulate(deck_name, env, parents):
+def simulate(deck_name, env, parents, values=None):
     folder = Path(env["SIGNOFF_DIR"]) / deck_name
     folder.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches" / f"{deck_name}.spice").read_text().splitlines()
 
     # The deck's own cell includes would bring the schematic conveyor back, as in signoff's decks.
     body = [line for line in deck[1:] if not line.startswith(".include $ROOT/cells/")]
-    body = "\n".join(body).replace("$ROOT", str(ROOT))
+    body = set_params("\n".join(body), values or {}, deck_name).replace("$ROOT", str(ROOT))
     text = (f"{deck[0]}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
             f".include {parents}\n{body}\n")
     (folder / "run.sp").write_text(text)
@@ -70,6 +82,16 @@ def simulate(deck_name, env, parents):
         first = errors[0] if errors else f"exit {done.returncode}"
         raise BenchError(f"{deck_name}: simulation failed ({first.strip()}), see {folder / 'run.log'}")
     return folder, read_figures(log, deck_name)
+
+
+def set_params(text, values, source):
+    """The deck with each named .param line set to the given value; a deck without it fails."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param {name} = .*$", re.MULTILINE)
+        text, count = pattern.subn(f".param {name} = {value:.6g}", text)
+        if count != 1:
+            raise BenchError(f"{source}: no single .param {name} line to set")
+    return text
 
 
 def read_figures(log, source):
@@ -106,6 +128,58 @@ def read_spectrum(path):
     if len(freq) < 2:
         raise BenchError(f"{path}: no spectrum")
     return freq, density
+
+
+# wiring of the drawn section
+
+def wire_capacitance(path):
+    """Each extracted subcircuit's total capacitance on each of its nets, in farads."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise BenchError(f"{path}: missing") from None
+    cells, current = {}, None
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(fields[1], {})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("c"):
+            try:
+                value = float(fields[3])
+            except (IndexError, ValueError):
+                raise BenchError(f"{path}: unreadable capacitor: {line.strip()}") from None
+            for net in fields[1:3]:
+                current[net] = current.get(net, 0.0) + value
+    return cells
+
+
+def port_load(cells, cell, net):
+    if cell not in cells:
+        raise BenchError(f"the extraction of {cell} is not in the netlist")
+    if net not in cells[cell]:
+        raise BenchError(f"{cell} has no capacitance on {net} in its extraction")
+    return cells[cell][net]
+
+
+def section_loads(path):
+    """Wire loads on n1, n2 and c2, and the mean of the two X nodes', from the extractions."""
+    cells = wire_capacitance(path)
+    loads = {}
+    for name, (net, leaves) in NODE_LEAVES.items():
+        loads[name] = port_load(cells, SECTION, net) - sum(port_load(cells, *leaf) for leaf in leaves)
+    own = sum(port_load(cells, *leaf) for leaf in X_LEAVES)
+    x_loads = [port_load(cells, SECTION, node) + port_load(cells, SECTION, sense) - own
+               for node, sense in X_NETS]
+    loads["c_x_f"] = sum(x_loads) / len(x_loads)
+    for name, value in loads.items():
+        if value < 0:
+            raise BenchError(f"{name} comes out negative ({value:.3g} F): the leaves hold more than the section")
+    return loads
 
 
 # parameters
@@ -158,14 +232,14 @@ def conveyor_params(figures, outputs):
     return tree, r_load
 
 
-def build_params(env, conveyor, passives, noise_freq, zp, zn):
+def build_params(env, conveyor, passives, loads, noise_freq, zp, zn):
     # One conveyor block stands for both. Conveyor 1's Z- bank is off in the filter and unused here.
     # Every unit of the R0 bank hangs on out whatever the code, so its capacitance at code 15 serves all.
     second, r_load = conveyor_params(conveyor, ("zp", "zn"))
     first, _ = conveyor_params(conveyor, ("zp",))
     return {
         "corner": env["SIGNOFF_CORNER"],
-        "source": "extracted conveyor, schematic bias and passives",
+        "source": "extracted section and leaves",
         "f_ref_hz": F_REF_HZ,
         "temp_c": float(env["SIGNOFF_TEMP"]),
         "passives": {
@@ -178,9 +252,9 @@ def build_params(env, conveyor, passives, noise_freq, zp, zn):
             "cload_f": LOAD_F,
             "r0_unit_ohm": need(passives, "r0_code1_ohm"),
             "rvcm_ohm": VCM_OHM,
-            "c_n1_f": WIRE_F,
-            "c_n2_f": WIRE_F + need(passives, "r0_code15_f"),
-            "c_c2_f": WIRE_F,
+            "c_n1_f": loads["c_n1_f"],
+            "c_n2_f": loads["c_n2_f"] + need(passives, "r0_code15_f"),
+            "c_c2_f": loads["c_c2_f"],
         },
         "conveyor1": first,
         "conveyor2": second,
@@ -209,16 +283,22 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     parents = parents_without_includes(folder)
+    loads = section_loads(env["SIGNOFF_NETLIST"])
+    for name, value in loads.items():
+        print(f"section wiring {name} {value * 1e15:.2f} fF")
+
+    # The conveyor blocks carry the X node's wiring, which the filter's X loops see.
     figures = {}
     for name in DECKS:
-        figures[name] = simulate(name, env, parents)
+        values = {"x_wire": loads["c_x_f"]} if name in X_DECKS else {}
+        figures[name] = simulate(name, env, parents, values)
     noise_folder = figures["model_noise"][0]
     noise_freq, zp = read_spectrum(noise_folder / "model_noise_zp.txt")
     zn_freq, zn = read_spectrum(noise_folder / "model_noise_zn.txt")
     if zn_freq != noise_freq:
         raise BenchError("the Z+ and Z- noise spectra have different frequencies")
 
-    params = build_params(env, figures["model_conveyor"][1], figures["model_passives"][1],
+    params = build_params(env, figures["model_conveyor"][1], figures["model_passives"][1], loads,
                           noise_freq, zp, zn)
     path = folder / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")

@@ -8,7 +8,7 @@ from pathlib import Path
 from model import bench, highpass
 from model.bench import BenchError, need
 
-PARENTS = ("cells/dpfic.spice", "cells/gic.spice", "cells/nippy_tune_hp.spice")
+PARENTS = ("cells/x_resistor.spice", "cells/gate_line_cap.spice", "cells/gic.spice", "cells/nippy_tune_hp.spice")
 # The conveyor block is the low-pass one, loaded as in that filter. Both sections load their
 # conveyors alike (the X resistor and its wiring, the gate line), so it stands for these too.
 DECKS = ("model_conveyor", "model_hp_passives", "model_hp_filter")

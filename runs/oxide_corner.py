@@ -58,7 +58,8 @@ def relative(path):
 
 
 def section_config(deck, folder=None):
-    """The configuration in signoff/ that runs DECK, its bench name and its parsed TOML."""
+    """The configuration of kind models in signoff/ that runs DECK, its bench name and its parsed
+    TOML. A drawn macro's own configuration (kind analog) runs the same deck and is left out."""
     folder = folder or ROOT / "signoff"
     deck = relative(deck)
     found = []
@@ -66,6 +67,9 @@ def section_config(deck, folder=None):
         if path.name.endswith(".limits.toml"):
             continue
         config = tomllib.loads(path.read_text())
+        limits = tomllib.loads(need_file(folder.parent / config["include"]).read_text())
+        if limits.get("kind") != "models":
+            continue
         for bench in config.get("bench", []):
             if bench.get("deck") == deck:
                 found.append((path, bench["name"], config))

@@ -124,6 +124,78 @@ def test_missing_block_figure_fails():
         bench.conveyor_params(figures, ("zp",))
 
 
+# wiring of the drawn section
+
+def section_netlist(core_in=80e-15, core_x1=9e-15):
+    """An extraction of the core and its leaves with round wire capacitances."""
+    leaves = {
+        "dvcc": {"y1": 5e-15, "y2": 6e-15, "zn": 7e-15, "zp": 8e-15, "x": 2e-15, "xs": 1e-15},
+        "r0_bank": {"out": 19e-15},
+        "shunt_c0": {"out": 3e-15},
+        "integrator": {"c2": 4e-15},
+        "x_resistor": {"x": 0.5e-15},
+    }
+    lines = []
+    for cell, ports in leaves.items():
+        lines.append(f".subckt {cell} {' '.join(ports)} vss")
+        lines += [f"Cw{k} {port} vss {value:.6g}" for k, (port, value) in enumerate(ports.items())]
+        lines.append(f".ends {cell}")
+    # in and x1 are split over two capacitors, one of them to another net, to check the sums
+    lines += [".subckt nippy_tune_core in out c2 x1 x1s x2 x2s vss",
+              "X0 in out vss sky130_fd_pr__res_high_po w=1 l=10",
+              f"Cw0 in vss {core_in - 10e-15:.6g}", "Cw1 in out 1e-14",
+              "Cw2 out vss 1.2e-13", "Cw3 c2 vss 9e-14",
+              f"Cw4 x1 vss {core_x1 - 1e-15:.6g}", "Cw5 x1 c2 1e-15", "Cw6 x1s vss 3e-15",
+              "Cw7 x2 vss 1.1e-14", "Cw8 x2s vss 3e-15", ".ends nippy_tune_core"]
+    return "\n".join(lines) + "\n"
+
+
+def test_section_loads_known_answer(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(section_netlist())
+    loads = bench.section_loads(path)
+    # in: 80 fF less conveyor 1's y1 and conveyor 2's zn
+    assert loads["c_n1_f"] == pytest.approx(80e-15 - 5e-15 - 7e-15)
+    # out: 120 + 10 (from in) less y2, zp, R0 and C0
+    assert loads["c_n2_f"] == pytest.approx(130e-15 - 6e-15 - 8e-15 - 19e-15 - 3e-15)
+    # c2: 90 + 1 (from x1) less zp, y1 and the integrator
+    assert loads["c_c2_f"] == pytest.approx(91e-15 - 8e-15 - 5e-15 - 4e-15)
+    # X: node and sense together, less the conveyor's x and xs and the resistor, then the mean
+    first = 9e-15 + 3e-15 - 3.5e-15
+    second = 11e-15 + 3e-15 - 3.5e-15
+    assert loads["c_x_f"] == pytest.approx((first + second) / 2)
+
+
+def test_section_loads_follow_the_section(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(section_netlist(core_in=90e-15, core_x1=29e-15))
+    loads = bench.section_loads(path)
+    assert loads["c_n1_f"] == pytest.approx(78e-15)
+    assert loads["c_x_f"] == pytest.approx((27.5e-15 + 10.5e-15) / 2)
+
+
+def test_section_loads_fail_on_missing_or_garbled_netlists(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.section_loads(tmp_path / "absent.spice")
+    path = tmp_path / "cells.spice"
+    path.write_text(section_netlist().replace("Cw3 c2 vss 9e-14", "Cw3 c2 vss 9e-14f"))
+    with pytest.raises(bench.BenchError, match="unreadable"):
+        bench.section_loads(path)
+    path.write_text(section_netlist().replace(".subckt integrator", ".subckt other"))
+    with pytest.raises(bench.BenchError, match="integrator"):
+        bench.section_loads(path)
+    path.write_text(section_netlist(core_in=5e-15))
+    with pytest.raises(bench.BenchError, match="negative"):
+        bench.section_loads(path)
+
+
+def test_deck_parameter_is_set_once(tmp_path):
+    text = ".param code = 15\n.param x_wire = 10f\nCwx x 0 {x_wire}\n"
+    assert ".param x_wire = 2.5e-14\n" in bench.set_params(text, {"x_wire": 25e-15}, "deck")
+    with pytest.raises(bench.BenchError, match="x_wire"):
+        bench.set_params("Cwx x 0 10f\n", {"x_wire": 25e-15}, "deck")
+
+
 # high-pass section
 
 HP_PASSIVES = {
@@ -140,12 +212,15 @@ HP_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"}
 def test_low_pass_parameters_known_answer():
     passives = {"rc_ohm": 300.0, "c2_f": 44.6e-12, "c0_f": 20.2e-12, "r0_code1_ohm": 55.2e3,
                 "r0_code15_f": 0.22e-12}
-    params = bench.build_params(HP_ENV, block_figures(), passives, [1.0, 1e9], [1e-24, 1e-24],
+    loads = {"c_n1_f": 31e-15, "c_n2_f": 47e-15, "c_c2_f": 66e-15, "c_x_f": 12e-15}
+    params = bench.build_params(HP_ENV, block_figures(), passives, loads, [1.0, 1e9], [1e-24, 1e-24],
                                 [1e-24, 1e-24])
     params = ladder.validate(params)
     assert params["passives"]["rvcm_ohm"] == 50.0
     assert params["passives"]["r0_unit_ohm"] == pytest.approx(55.2e3)
-    assert params["passives"]["c_n2_f"] == pytest.approx(50e-15 + 0.22e-12)
+    assert params["passives"]["c_n1_f"] == pytest.approx(31e-15)
+    assert params["passives"]["c_n2_f"] == pytest.approx(47e-15 + 0.22e-12)
+    assert params["passives"]["c_c2_f"] == pytest.approx(66e-15)
     assert "alpha_zn" in params["conveyor2"] and "alpha_zn" not in params["conveyor1"]
 
 
@@ -203,7 +278,9 @@ def test_parents_lose_their_includes(tmp_path):
     for name in ("gic", "hp_integrator", "nippy_tune_hp", "series_cs", "x_resistor"):
         assert f".subckt {name} " in text
     assert ".subckt nippy_tune " not in text
-    assert ".subckt gic " not in bench.parents_without_includes(tmp_path).read_text()
+    low_pass = bench.parents_without_includes(tmp_path).read_text()
+    assert ".subckt nippy_tune " in low_pass
+    assert ".subckt gic " not in low_pass and ".include" not in low_pass.lower()
 
 
 def run_high_pass_bench(env):

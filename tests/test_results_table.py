@@ -25,10 +25,10 @@ def test_table_known_answer(tmp_path):
     rows = [dict(row, Section="low-pass") for row in results_table.read_table(path)]
     assert [row["Row"] for row in rows][1] == "Worst |f0(N)/(N f0(1)) - 1|"
     block = results_table.markdown("abc1234", rows)
-    assert "| low-pass | Cutoff at code 1 | at least 75, at most 133 kHz | 82.126 kHz | ff_hot | met on the schematic | extracted conveyor |" in block
+    assert "| low-pass | Cutoff at code 1 | at least 75, at most 133 kHz | 82.126 kHz | ff_hot | met on the schematic | extracted section |" in block
     assert "Worst \\|f0(N)/(N f0(1)) - 1\\|" in block
     assert "| not measured |" in block
-    assert "model against extracted conveyor" in block
+    assert "model against extracted section" in block
     assert "commit abc1234" in block
     assert "     - Worst \\|f0(N)/(N f0(1)) - 1\\|" in results_table.restructured("abc1234", rows)
 
@@ -81,3 +81,14 @@ def test_main_needs_section_and_table(tmp_path, monkeypatch, argument):
 
 def test_table_lands_in_doc_tables():
     assert results_table.RST == ROOT / "doc" / "tables" / "results_table.rst"
+
+
+def test_each_section_names_its_netlists(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    rows = [dict(row, Section="high-pass") for row in results_table.read_table(path)]
+    block = results_table.markdown("abc1234", rows)
+    assert "| extracted conveyors, bias and R0 banks; schematic passives |" in block
+    assert "| model against extracted conveyors, bias and R0 banks; schematic passives |" in block
+    with pytest.raises(ValueError, match="band-pass"):
+        results_table.markdown("abc1234", [dict(rows[0], Section="band-pass")])

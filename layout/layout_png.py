@@ -1,4 +1,5 @@
-# Render build/layout/dvcc.gds into doc/dvcc_layout.png with the kit's layer colours.
+# Render build/layout/CELL.gds into doc/CELL_layout.png with the kit's layer colours.
+# klayout -zz -rd cell=CELL -rd width=W -rd height=H -r layout/layout_png.py
 import os
 
 import klayout.lay as lay
@@ -9,8 +10,8 @@ colours = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/s
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.load_layout(os.path.join(root, "build/layout/dvcc.gds"), True)
+view.load_layout(os.path.join(root, "build/layout", f"{cell}.gds"), True)
 view.load_layer_props(colours)
 view.max_hier()
 view.zoom_fit()
-view.save_image(os.path.join(root, "doc/dvcc_layout.png"), 800, 350)
+view.save_image(os.path.join(root, "doc", f"{cell}_layout.png"), int(width), int(height))
