@@ -27,7 +27,7 @@ doc/design_notes.rst.
 Every figure below is untrimmed, with a 100 ohm source, a 2 pF load, the input
 biased at vcm and vcm fed through 50 ohm, and says where it comes from: the
 model, or the transistors. The specification table comes from ``make test`` at
-RESULTS_RUN, where every low-pass row runs on the flat extraction of the drawn
+RESULTS_COMMIT, where every low-pass row runs on the flat extraction of the drawn
 section (capacitance only) and every high-pass row on the extracted conveyor,
 bias cell and R0 banks with the section's own passives from their schematics.
 The code tables come from ``make test`` at commit 9d224db, and the other tables
@@ -370,14 +370,16 @@ The response for every code at tt (``make outside-ci``, the response run):
 .. image:: response.png
 
 The cutoff's error against N times the code-1 cutoff (the code ratio), and
-against N times 98 kHz, at the five corners, from the ac bench of ``make test``
-at commit 9d224db:
+against N times 98 kHz, at the five corners, from the ac bench of ``signoff
+run`` of the low-pass configuration at commit fff2e1c, on the drawn section's
+extraction:
 
 .. image:: f0_error.png
 
-The code ratio is at most 3.34% (ss_cold). The absolute cutoff follows
-the res_high_po resistors: at code 1 it spans 82.0 kHz (ff_hot) to 120.4 kHz
-(ss_cold_rclow). The gain at ten times f0, against the gain at 1 kHz, is
+The code ratio is at most 3.62% (ss_hot). The absolute cutoff follows
+the res_high_po resistors: at code 1 it spans 81.0 kHz (ff_hot) to 119.0 kHz
+(ss_cold_rclow). The response run, made before the section was drawn whole,
+gives the rest of this paragraph. The gain at ten times f0, against the gain at 1 kHz, is
 -41.2 dB at code 1, -40.7 dB at code 4 and -36.8 dB at code 15 at tt. At
 code 15 the passband gain is about 0.2 dB below code 1's, because the 100 ohm
 source divides with R0 (3.7 kOhm at code 15). Far above the cutoff the
@@ -466,7 +468,8 @@ conveyors' own ``.noise`` block runs, beside the transistors' figure:
 
 .. include:: tables/model_noise.rst
 
-The stretch row of 60 uVrms is missed at every corner, with 124 to 188 uVrms.
+The stretch row of 60 uVrms is missed at every corner, with 124.8 to 188.3
+uVrms on the drawn section's extraction (``signoff run`` at commit fff2e1c).
 The largest contributor at every corner is conveyor 1's Z+ current noise, which
 acts as a series voltage R1 i / N in the inductor, and reaches the output with
 the banks' gain. The model's total agrees with the transistors within 3%.
@@ -560,7 +563,8 @@ Area and layout
 
 The low-pass section is drawn whole as the macro ``nippy_tune``, which
 measures 273.0 x 276.2 um, 75,399 um2 (``figures: nippy_tune.area_um2`` of
-AREA_RUN). Its pins are on metal at the edges: the code and pd pins on metal5
+``signoff run signoff/nippy_tune_macro.toml`` at
+commit fff2e1c). Its pins are on metal at the edges: the code and pd pins on metal5
 at the top edge, in, out, vcm and ibias on metal4 at the bottom edge, and vdd
 and vss as metal3 straps along the top and bottom edges. The places come from
 the LEF abstract that ``make layout`` writes (build/layout/nippy_tune.lef):

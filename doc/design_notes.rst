@@ -104,7 +104,8 @@ finger's channel below 0.2 degrees of phase at 2 MHz, by hand.
 rc, a res_high_po strip of 2/0.65 in series with C2, leads by the conveyors' net
 lag plus the source's term, which both scale with the code. It is centred
 between ss_cold and ss_hot, and on the drawn section the code ratio reads
--3.18% at ss_cold and +3.62% at ss_hot (``signoff sim`` of the ac bench, RESULT_NOTE).
+-3.18% at ss_cold and +3.62% at ss_hot (``signoff run`` of the
+low-pass configuration at commit fff2e1c).
 
 Layout
 ------
@@ -146,7 +147,9 @@ loops at the core's ports.
 The top is the core with the two links and its pins labelled on the core's own
 shapes at the edges: code0 to code3 and pd on metal5 at the top edge, in, out,
 vcm and ibias on metal4 at the bottom edge, and vdd and vss as the two straps.
-The macro measures AREA_NOTE.
+The macro measures 273.0 x 276.2 um, 75,399 um2 (``figures:
+nippy_tune.area_um2`` of ``signoff run signoff/nippy_tune_macro.toml`` at
+commit fff2e1c).
 
 High-pass section
 =================
@@ -566,8 +569,10 @@ was narrowed to 2.3/0.65 (268 ohm) to centre the ratio again, which gave -3.21%
 at ss_cold and +3.00% at ss_hot. The cells now keep their gates on metal1,
 joined by metal1 trunks at the row ends, under a vss metal2 sheet over the whole
 array. The coupling is 2 to 3 fF (a wrapper cell with a metal3 plate over each
-leaf, extracted), the code ratio came back to within 0.2% of the schematic's at
-every corner, so rc is 2/0.65 again, and the model agrees within 0.03% at tt.
+leaf, extracted). The code ratio came back to -1.02% at tt and -3.18% at ss_cold,
+against -1.31% and -3.34% from the schematics with their estimates (``signoff
+sim`` of the ac bench at commit 7565323), so rc is 2/0.65 again, and the model
+agrees within 0.03% at tt.
 The sheet adds about 115 fF (C2) and 65 fF (C0) from gn to vss, which the
 gate lines' 1.25 pF MIMs dwarf. The sheet fills about 99% of each cell's metal2,
 which the kit's density rule m2.pd.1d would refuse in a finished tile. The

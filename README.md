@@ -3,9 +3,9 @@
 nippy-tune is a hard macro for SKY130 with two second-order filter sections of the same pins: a
 Butterworth low-pass (`nippy_tune`) and its matching high-pass (`nippy_tune_hp`). Under a 4-bit
 code the cutoff steps from 100 kHz at code 1 to 1.5 MHz at code 15. The cutoff is untrimmed. At
-code 1 it spans 82.0 to 120.4 kHz for the low-pass section and 75.6 to 131.2 kHz for the
-high-pass section over the five corners, against the specification's 75 to 133 kHz (`make test`
-at commit 9d224db). Both sections synthesize their inductor from two differential voltage current
+code 1 it spans 81.0 to 119.0 kHz for the low-pass section, on the extraction of its drawn
+layout, and 75.5 to 130.9 kHz for the high-pass section over the five corners, against the
+specification's 75 to 133 kHz (`signoff run` of both configurations at commit fff2e1c). Both sections synthesize their inductor from two differential voltage current
 conveyors (DVCCs) around grounded resistors and a capacitor, so the ratio of cutoff to code rests
 on current-mirror ratios, Q on ratios of resistors and capacitors, and only one RC product sets
 the cutoff itself. The macro serves the reconfigurable filter tiles of a field-programmable
@@ -75,7 +75,7 @@ and C0 sit under the conveyors' MIMs behind a vss shield, and every row of the s
 the flat extraction of the section. The high-pass section simulates the same drawn conveyor, bias
 cell and R0 bank, and its own passives from their schematics with wire estimates; it is not drawn
 whole yet. The low-pass macro measures 273.0 x 276.2 um (75,399 um2, signoff's nippy_tune.area_um2
-in AREA_RUN).
+of `signoff run signoff/nippy_tune_macro.toml` at commit fff2e1c).
 
 ![nippy_tune layout](doc/nippy_tune_layout.png)
 
