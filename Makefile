@@ -38,19 +38,8 @@ layout-png: layout
 	klayout -zz -rd cell=dvcc -rd width=800 -rd height=350 -r layout/layout_png.py
 	klayout -zz -rd cell=nippy_tune -rd width=600 -rd height=600 -r layout/layout_png.py
 
-# Every configuration runs at once, each into its own log, because no one of them keeps the
-# eight cores busy alone; the logs are printed in turn, and any run that failed or left no
-# status fails the target.
 signoff: layout
-	@mkdir -p build/signoff_logs
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); rm -f build/signoff_logs/$$name.status; \
-	  ( $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status ) & \
-	done; wait; \
-	failed=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); cat build/signoff_logs/$$name.log; \
-	  [ "$$(cat build/signoff_logs/$$name.status 2>/dev/null)" = 0 ] || { echo "make signoff: $$config failed"; failed=1; }; \
-	done; exit $$failed
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"

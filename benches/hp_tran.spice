@@ -21,7 +21,9 @@ save v(out) v(src)
 
 * twenty periods to settle, about seven time constants of the code-4 section, then four
 * periods for benches/thd.py
-tran 1n 12u 10u 1n
+* A 4 ns step, 125 points a period, reads the gain of a 1 ns one within 0.001 dB and the
+* THD within 0.3 dB at ss_cold_rclow, in a quarter of the time.
+tran 4n 12u 10u 4n
 linearize v(out) v(src)
 
 * a bare file name lands in the run folder, which thd.py reads as $SIGNOFF_DIR

@@ -25,7 +25,8 @@ save v(out)
 op
 let out_op = v(out)
 set out_op_value = $&out_op
-tran 50n 320u 0 50n
+* a 100 ns step reads the settled error of a 50 ns one within 2% at ss_cold_rclow and ff_hot
+tran 100n 320u 0 100n
 let settled = $out_op_value
 let error = abs(v(out) - settled)
 meas tran error_max max error from=60u to=320u

@@ -620,3 +620,16 @@ against the 10 fF estimate, which at the review's 0.27 degrees a fF costs about
 1 degree of that. The slower loops
 lag a little more at the cutoff, so the code ratio moved toward positive: -3.34%
 to -3.18% at ss_cold and up to +3.62% at ss_hot, now the worst corner.
+
+CI took 26 minutes on the drawn section
+---------------------------------------
+
+With every row on the section's extraction, ``make test`` took 1560 s on 8 cores
+(``.ci/run`` at commit 13fda61), against under 25 minutes aimed at. The signoff
+runs kept the cores busy (169 minutes of CPU in 26), so the time was the work:
+each of the section's runs carries the core's 2,565 extracted capacitors, and the
+transient benches stepped at 20 ns (tran), 1 ns (the high-pass tran) and 50 ns
+(wake). Running the four configurations at once took 1877 s at commit 130b9c9,
+so they run in turn again. The tran benches now step at 100 ns and 4 ns and the
+wake benches at 100 ns, which read the same figures (the decks give the
+comparisons) in a quarter (tran) and about three quarters (wake) of the time.
