@@ -27,7 +27,7 @@ doc/design_notes.rst.
 Every figure below is untrimmed, with a 100 ohm source, a 2 pF load, the input
 biased at vcm and vcm fed through 50 ohm, and says where it comes from: the
 model, or the transistors. The specification table comes from ``make test`` at
-commit 13fda61, where every low-pass row runs on the flat extraction of the drawn
+commit 071c6c5, where every low-pass row runs on the flat extraction of the drawn
 section (capacitance only) and every high-pass row on the extracted conveyor,
 bias cell and R0 banks with the section's own passives from their schematics.
 The code tables come from ``make test`` at commit 9d224db, and the other tables

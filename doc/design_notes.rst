@@ -605,9 +605,9 @@ on the kit's nfet, never on a subcircuit of the project.
 X-loop margin rose on the drawn section
 ---------------------------------------
 
-Of the rows that the drawn section moved against ``make test`` at commit
-7565323, where everything but the conveyors came from schematics with wire
-estimates, the X-loop margin moved most: 59.2 to 62.1 degrees at ss_cold, which
+Of the rows that the drawn section moved against the results table at commit
+7565323 (``make test`` at ef2ef3b), where everything but the conveyors came from
+schematics with wire estimates, the X-loop margin moved most: 59.2 to 62.1 degrees at ss_cold, which
 takes the margin in hand from 4.2 to 7.1 degrees. The gate lines gn carry more
 than the schematics gave them, 0.51 pF of wiring on conveyor 1's and 0.22 pF on
 conveyor 2's beyond the conveyor's own and the gate-line MIM's (model bench at
@@ -633,3 +633,5 @@ transient benches stepped at 20 ns (tran), 1 ns (the high-pass tran) and 50 ns
 so they run in turn again. The tran benches now step at 100 ns and 4 ns and the
 wake benches at 100 ns, which read the same figures (the decks give the
 comparisons) in a quarter (tran) and about three quarters (wake) of the time.
+``make test`` then took 1278 s and ``.ci/run`` 21 min 24 s on 8 cores at commit
+071c6c5.
