@@ -1,11 +1,13 @@
 # Drawing procedures shared by every layout script; all coordinates in um.
 
 proc grid {v} { expr {round($v * 200) / 200.0} }
-proc rect {layer x1 y1 x2 y2} {
+# the box over two corners, on the grid
+proc area {x1 y1 x2 y2} {
     box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
         [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
 }
+proc rect {layer x1 y1 x2 y2} { area $x1 $y1 $x2 $y2; paint $layer }
+proc cut {layer x1 y1 x2 y2} { area $x1 $y1 $x2 $y2; erase $layer }
 proc pad {layer x y w h} { rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}] }
 proc hwire {layer y x1 x2 {w 0.4}} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
 proc vwire {layer x y1 y2 {w 0.26}} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
@@ -149,11 +151,6 @@ proc clear {x y} {
         if {abs($x - $::pin_x($name)) < 1.7 && abs($y - $::pin_y) < 1.7} { return 0 }
     }
     return 1
-}
-proc cut {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    erase $layer
 }
 # A ring's metal1 is opened 0.14 um each side of a gate wire w wide that crosses it. Its
 # contacts are taken out 0.06 um further, so that the metal1 left keeps its enclosure of

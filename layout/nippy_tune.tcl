@@ -21,11 +21,8 @@ proc centre {name} { return $::place($name) }
 # the supply straps run the core's whole width, 2.5 um tall, at its top (vdd) and bottom (vss)
 select top cell
 lassign [box values] left bottom right top
-proc strap {name} {
-    lassign [list $::left $::bottom $::right $::top] left bottom right top
-    if {$name eq "vdd"} { return [list [list $left [expr {$top - 2.5}] $right $top]] }
-    return [list [list $left $bottom $right [expr {$bottom + 2.5}]]]
-}
+set strap(vdd) [list $left [expr {$top - 2.5}] $right $top]
+set strap(vss) [list $left $bottom $right [expr {$bottom + 2.5}]]
 
 # X links: each sense port (metal3) lies just below its node's port (metal4) at the left edge
 foreach {node sense} {x1 x1s x2 x2s} {
@@ -42,10 +39,8 @@ set k 0
 foreach name {vdd vss in out vcm ibias pd code0 code1 code2 code3} {
     lassign [centre $name] x y
     if {$name in {vdd vss}} {
-        set strap [lindex [strap $name] 0]
-        lassign $strap x1 y1 x2 y2
-        rect m3 $x1 $y1 $x2 $y2
-        box values $x1 $y1 $x2 $y2
+        rect m3 {*}$strap($name)
+        box values {*}$strap($name)
         label $name c m3
         port make [incr k]
         continue

@@ -41,6 +41,18 @@ set row_height [expr {max($r0_height, $bias_height)}]
 set second_base [expr {$row_y + $row_height + 2.3}]
 set second_top [second 89.975]
 
+# metal4 from a point down or up to a net's track, and a metal5 riser from a point to it
+proc to_track {x y net} {
+    vwire m4 $x $y $::track($net) 0.3
+    via3 $x $::track($net)
+}
+proc riser {x y net} {
+    via4 $x $y
+    vwire m5 $x $y $::track($net) 1.6
+    via4 $x $::track($net)
+    via3 $x $::track($net)
+}
+
 # edges, left strip and right column
 set left_edge -8.0
 set bottom_edge -3.5
@@ -49,6 +61,8 @@ set x_leg -1.2
 set resistor_x -4.0
 set cap_x 225.0
 set riser_x {242.0 243.0 244.0 245.0}
+set code_x {6.3 13.09 19.88 26.67}
+set pd_x 57.0
 set vss_x 263.0
 set right_edge 265.0
 
@@ -103,8 +117,7 @@ foreach {pin first_x second_x y layer first_net second_net} $taps {
             2 { via2 $x $core_y; via3 $x $core_y }
             3 { via3 $x $core_y }
         }
-        vwire m4 $x $core_y $track($net) 0.3
-        via3 $x $track($net)
+        to_track $x $core_y $net
     }
 }
 foreach side {first second} {
@@ -115,7 +128,7 @@ foreach side {first second} {
 
 # code lines on metal5 from the top edge through conveyor 2, the strip and into conveyor 1
 # Conveyor 2's Z- switches take the code too; conveyor 1's are held at vss.
-foreach bit {0 1 2 3} x {6.3 13.09 19.88 26.67} {
+foreach bit {0 1 2 3} x $code_x {
     vwire m5 $x [first 42.55] $top_edge 1.6
     foreach y [list [first 42.55] [second 42.55] [second 79.65] $track(code$bit)] {
         via3 $x $y
@@ -127,8 +140,8 @@ foreach bit {0 1 2 3} x {6.3 13.09 19.88 26.67} {
 }
 
 # power-down: metal5 from the top edge to conveyor 2, then metal4 down to conveyor 1
-vwire m5 57.0 [second 20.3] $top_edge 1.6
-via4 57.0 [second 20.3]
+vwire m5 $pd_x [second 20.3] $top_edge 1.6
+via4 $pd_x [second 20.3]
 
 # X nodes: metal4 to the left strip, down (conveyor 2) or up (conveyor 1) to the X resistor,
 # with a stub to the port beside the sense line's port
@@ -142,8 +155,7 @@ foreach side {first second} leg_end [list 86.0 [second 3.3]] head_y [list 87.3 [
     hwire m4 $port_y $x_leg $left_edge 0.3
     hwire m3 [$side 11.95] 4.4 $left_edge 0.4
     via3 [expr {$resistor_x + 0.74}] $head_y
-    vwire m4 [expr {$resistor_x + 0.74}] $head_y $track(vcm) 0.3
-    via3 [expr {$resistor_x + 0.74}] $track(vcm)
+    to_track [expr {$resistor_x + 0.74}] $head_y vcm
 }
 put x_resistor r1 $resistor_x 67.075 v
 put x_resistor r3 $resistor_x [second 22.225]
@@ -169,10 +181,7 @@ foreach side {first second} level {3.5 4.0} riser {91.5 96.0} net {c2 out} {
     via2 117.24 [$side 43.67]
     via3 117.24 [$side 43.67]
     path m4 0.3 117.24 [$side 43.67] 117.24 $y $riser $y
-    via4 $riser $y
-    vwire m5 $riser $y $track($net) 1.6
-    via4 $riser $track($net)
-    via3 $riser $track($net)
+    riser $riser $y $net
 }
 path m4 0.3 117.24 [first 3.5] 132.0 [first 3.5]
 
@@ -194,10 +203,7 @@ via3 138.0 $track(vss)
 
 # C0 to the out track on a metal5 riser of its own
 path m4 0.3 132.0 [second 2.5] 100.0 [second 2.5]
-via4 100.0 [second 2.5]
-vwire m5 100.0 [second 2.5] $track(out) 1.6
-via4 100.0 $track(out)
-via3 100.0 $track(out)
+riser 100.0 [second 2.5] out
 
 # R0 bank pins: metal2 from each pad down to its track
 put r0_bank r0 $r0_x $row_y
@@ -213,15 +219,11 @@ put bias bias $bias_x $row_y
 foreach {pin_x net} $bias_pins {
     set x [expr {$bias_x + $pin_x}]
     via3 $x [expr {$row_y + 0.17}]
-    vwire m4 $x [expr {$row_y + 0.17}] $track($net) 0.3
-    via3 $x $track($net)
+    to_track $x [expr {$row_y + 0.17}] $net
 }
 
 # risers from the bottom edge: in, out, vcm and ibias
-foreach net {in out vcm ibias} x $riser_x {
-    vwire m4 $x $bottom_edge $track($net) 0.3
-    via3 $x $track($net)
-}
+foreach net {in out vcm ibias} x $riser_x { to_track $x $bottom_edge $net }
 
 # vss on the right, from the bottom strap past the bias to conveyor 2's C0
 vwire m4 $vss_x [expr {$bottom_edge + 1.25}] [second 50.0] 1.0
@@ -236,11 +238,11 @@ foreach {name layer x y} [list \
     out m4 [lindex $riser_x 1] [expr {$bottom_edge + 0.3}] \
     vcm m4 [lindex $riser_x 2] [expr {$bottom_edge + 0.3}] \
     ibias m4 [lindex $riser_x 3] [expr {$bottom_edge + 0.3}] \
-    pd m5 57.0 [expr {$top_edge - 0.8}] \
-    code0 m5 6.3 [expr {$top_edge - 0.8}] \
-    code1 m5 13.09 [expr {$top_edge - 0.8}] \
-    code2 m5 19.88 [expr {$top_edge - 0.8}] \
-    code3 m5 26.67 [expr {$top_edge - 0.8}] \
+    pd m5 $pd_x [expr {$top_edge - 0.8}] \
+    code0 m5 [lindex $code_x 0] [expr {$top_edge - 0.8}] \
+    code1 m5 [lindex $code_x 1] [expr {$top_edge - 0.8}] \
+    code2 m5 [lindex $code_x 2] [expr {$top_edge - 0.8}] \
+    code3 m5 [lindex $code_x 3] [expr {$top_edge - 0.8}] \
     x1 m4 [expr {$left_edge + 0.3}] 79.0 \
     x1s m3 [expr {$left_edge + 0.3}] [first 11.95] \
     x2 m4 [expr {$left_edge + 0.3}] [second 11.0] \
