@@ -564,14 +564,16 @@ coupled 269 fF into gn1 and out 106 fF into gn2, which feeds the ladder's state
 and output back into the X loops at every code. It read as a lead: the code
 ratio fell by about 0.7% at every corner, to -4.03% at ss_cold, and the model,
 which treats the wiring as loads to ground, read 1.58% high at code 15 at tt
-(``signoff sim`` of the ac and model benches). Before the coupling was found, rc
+(``signoff sim`` of the ac and model benches on the core's extraction; that
+drawing was never committed). Before the coupling was found, rc
 was narrowed to 2.3/0.65 (268 ohm) to centre the ratio again, which gave -3.21%
 at ss_cold and +3.00% at ss_hot. The cells now keep their gates on metal1,
 joined by metal1 trunks at the row ends, under a vss metal2 sheet over the whole
 array. The coupling is 2 to 3 fF (a wrapper cell with a metal3 plate over each
 leaf, extracted). The code ratio came back to -1.02% at tt and -3.18% at ss_cold,
-against -1.31% and -3.34% from the schematics with their estimates (``signoff
-sim`` of the ac bench at commit 7565323), so rc is 2/0.65 again, and the model
+on the core's extraction (``signoff sim`` of the ac bench on the tree that became
+commit fff2e1c), against -1.31% and -3.34% from the schematics with their
+estimates (``signoff sim`` of the ac bench at commit 7565323), so rc is 2/0.65 again, and the model
 agrees within 0.03% at tt.
 The sheet adds about 115 fF (C2) and 65 fF (C0) from gn to vss, which the
 gate lines' 1.25 pF MIMs dwarf. The sheet fills about 99% of each cell's metal2,

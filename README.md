@@ -4,7 +4,8 @@ nippy-tune is a hard macro for SKY130 with two second-order filter sections of t
 Butterworth low-pass (`nippy_tune`) and its matching high-pass (`nippy_tune_hp`). Under a 4-bit
 code the cutoff steps from 100 kHz at code 1 to 1.5 MHz at code 15. The cutoff is untrimmed. At
 code 1 it spans 81.0 to 119.0 kHz for the low-pass section, on the extraction of its drawn
-layout, and 75.5 to 130.9 kHz for the high-pass section over the five corners, against the
+layout, and 75.5 to 130.9 kHz for the high-pass section (its conveyors, bias cell and R0 banks
+extracted, its passives schematic) over the five corners, against the
 specification's 75 to 133 kHz (`signoff run` of both configurations at commit fff2e1c). Both sections synthesize their inductor from two differential voltage current
 conveyors (DVCCs) around grounded resistors and a capacitor, so the ratio of cutoff to code rests
 on current-mirror ratios, Q on ratios of resistors and capacitors, and only one RC product sets
@@ -200,7 +201,8 @@ make test
 `make setup` installs the Python packages (numpy, scipy, pytest, matplotlib). `make test` runs
 the pytest tests, then `signoff run` on each configuration in `signoff/`, and prints the pending
 list. `.ci/run` does the same from a clean clone with an empty HOME, and took 21 min 24 s at
-commit 071c6c5 on 8 cores (`make test` 1278 s), within the 25 minutes aimed at
+commit 071c6c5 and 15 min 53 s at 44bfc27 (which changes the layout scripts, not the GDS) on 8
+cores (`make test` 1278 s and 949 s), within the 25 minutes aimed at
 (doc/design_notes.rst, CI took 26 minutes on the drawn section).
 
 Other targets:
