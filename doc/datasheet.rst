@@ -108,11 +108,13 @@ Both sections have the same pins.
    * - pd
      - input
      - power-down, active high: bias off, ibias open, out and the integrator
-       node parked at vcm
+       node parked at vcm. Driven rail to rail by logic on the macro's own
+       vdd. Held high while vdd ramps and released once vdd is steady, since
+       the wake-up figures run from pd falling.
    * - code0 to code3
      - input
-     - cutoff code N, CMOS levels, code0 the LSB. Code 0 is valid only while pd
-       is high.
+     - cutoff code N, code0 the LSB, driven rail to rail by logic on the
+       macro's own vdd. Code 0 is valid only while pd is high.
 
 Operating conditions
 ====================
@@ -156,18 +158,13 @@ Operating conditions
      - 100
      - ohm
    * - Load at out, capacitive only
-     -
+     - 2
      - 2
      - 2
      - pF
-   * - code and pd, low
+   * - code and pd, driven rail to rail by logic on the macro's own vdd
      -
-     -
-     - 0.3 vdd
-     - V
-   * - code and pd, high
-     - 0.7 vdd
-     -
+     - 0 or vdd
      -
      - V
 
@@ -176,8 +173,10 @@ code ratio and peaking also at 0.90 and 1.10 V (Common-mode window below). The
 benches feed vcm from 50 ohm, the most the tile's vcm buffer may present,
 because R0 and the X resistors return their signal current there and the
 high-pass section's conveyor 1 senses vcm directly. The output must see no
-resistive load, since R0 sets Q. The pins run of Runs outside CI gives what the
-tile must provide at these pins:
+resistive load, since R0 sets Q. The load is part of C0 and Ct, so a smaller
+load raises the cutoff, and without it the high-pass code-1 cutoff leaves the
+specification's band at ss_cold_rclow. The pins run of Runs outside CI gives
+what the tile must provide at these pins:
 
 .. include:: tables/pins_currents.rst
 
@@ -195,9 +194,10 @@ the benches gives 9.78 uA there.
 
 .. include:: tables/pins_thresholds.rst
 
-The code and pd pins switch at 0.59 to 0.80 V over the corners, so a low below
-0.3 vdd and a high above 0.7 vdd hold at every corner. The output resistance of
-each section, with the input source at AC ground:
+The table gives only the input inverters' switching points. With the code pins
+high at 0.7 vdd the low-pass section fails at ff_hot, and with them low at
+0.3 vdd the powered-down current exceeds 2 uA at ff_hot. The output resistance
+of each section, with the input source at AC ground:
 
 .. include:: tables/pins_zout.rst
 
@@ -422,6 +422,11 @@ both input levels. The error from 40 us on is at most 0.10 mV. The output parks
 at vcm within 0.4 us of pd rising. A residue under 0.1 mV then decays with the
 pseudo-resistors' time constant, which is milliseconds at -40 C (the wake_tail
 run in Runs outside CI).
+
+In either section pd must be held high while vdd ramps and released once vdd is
+steady, because the wake-up figures run from pd falling. With pd low through
+the ramp, the output is not within 2 mV of its settled value 40 us after the
+ramp at ss_cold.
 
 
 DC input range and output offset

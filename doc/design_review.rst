@@ -283,3 +283,9 @@ cells, benches and layout script, by hand calculation, and found M1 to M5.
        layout/draw.tcl), and ``make layout`` draws the leaves before the core
        and the top, stopping with the script's name on a Tcl error.
      - ``make layout`` in every CI run and in each layout fault's rebuild.
+   * - D1
+     - Promised but untested: code and pd at 0.3 or 0.7 vdd, no load, pd low
+       while vdd ramps. Each breaks a row.
+     - serious
+     - Both now require rail-to-rail pins, 2 pF, pd high while vdd ramps.
+     - no bench.

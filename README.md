@@ -95,11 +95,11 @@ The datasheet gives every pin's place from the LEF (Area and layout).
 |---|---|
 | vdd, vss | supply, 1.62 to 1.98 V |
 | in | filter input, biased at vcm by the source (low-pass); AC-coupled through Cs (high-pass) |
-| out | filter output, at most 2 pF and no resistive load |
+| out | filter output, into a load of 2 pF (minimum, typical and maximum), capacitive only |
 | vcm | common-mode reference, 0.90 to 1.10 V (1.00 V typical), from a source of at most 50 ohm |
 | ibias | 10 uA reference current, sunk by the macro and opened in power-down |
-| pd | power-down, active high: bias off, ibias open, out and c2 parked at vcm |
-| code0..code3 | cutoff code N = 1 to 15, CMOS levels, code0 the LSB |
+| pd | power-down, active high: bias off, ibias open, out and c2 parked at vcm; driven rail to rail by logic on the macro's own vdd; held high while vdd ramps and released once vdd is steady, since the wake-up figures run from pd falling |
+| code0..code3 | cutoff code N = 1 to 15, code0 the LSB, driven rail to rail by logic on the macro's own vdd |
 
 Code 0 is valid only with pd high. To change the code through 0, assert pd, write the code and
 release pd. With code 0 and pd low nothing holds the output and c2, which drift to levels that
